@@ -67,6 +67,12 @@ cdone CAL_DONE 0 50f
 
 .control
 save v(VDD) v(CLK) v(RST_N) v(CAL_DONE) v(xdut.BIAS_OK) i(vload) i(vdd) v(IIN) v(VCM)
+* push-pull devices of the conveyor, read as device currents so that no
+* ammeter enters the IP
+save @m.xdut.xcore.xconv.xmn.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xcore.xconv.xmp0.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xconv.xmp1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xconv.xmp2.msky130_fd_pr__pfet_01v8[id]
 tran 10n 94u 0 20n
 
 * reset release and done
@@ -90,6 +96,16 @@ echo "settle_lsb = $&settle_lsb"
 meas tran i_supply avg i(vdd) from=56.5u to=58.0u
 let idd_ua = abs(i_supply) * 1e6
 echo "idd_ua = $&idd_ua"
+
+* conveyor quiescent current per side, zero input, code +127
+meas tran iq_n avg @m.xdut.xcore.xconv.xmn.msky130_fd_pr__nfet_01v8[id] from=56.5u to=58.0u
+meas tran iq_p0 avg @m.xdut.xcore.xconv.xmp0.msky130_fd_pr__pfet_01v8[id] from=56.5u to=58.0u
+meas tran iq_p1 avg @m.xdut.xcore.xconv.xmp1.msky130_fd_pr__pfet_01v8[id] from=56.5u to=58.0u
+meas tran iq_p2 avg @m.xdut.xcore.xconv.xmp2.msky130_fd_pr__pfet_01v8[id] from=56.5u to=58.0u
+let iq_p = abs(iq_p0) + abs(iq_p1) + abs(iq_p2)
+let iq_n = abs(iq_n)
+echo "iq_n iq_p" > cal_iq.txt
+echo "$&iq_n $&iq_p" >> cal_iq.txt
 
 * test points
 echo "code iin iout" > cal_points.txt

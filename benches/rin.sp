@@ -19,10 +19,10 @@ dc isens -1u 1u 0.5u
 let slope = (v(IIN)[3] - v(IIN)[1]) / 1u
 let rin = abs(slope)
 echo "rin_ohm = $&rin"
-let vpin = v(IIN)[2]
 let vcm = v(VCM)[2]
-echo "vpin_v = $&vpin"
+let pin_offset = abs(v(IIN)[2] - vcm) * 1e3
 echo "vcm_v = $&vcm"
+echo "pin_offset_mv = $&pin_offset"
 set vcm_before = "$&vcm"
 alter ivcm dc = 1u
 op

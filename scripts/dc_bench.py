@@ -213,8 +213,6 @@ def run(folder):
             built, simulated = curves[label, name]
             for code, value in simulated.items():
                 worst_fit = max(worst_fit, abs(value - built[code]) / abs(lsb))
-        polarity, _, _, _, _, kept = trims[sign]
-        measure.emit(f"trim_{'p' if sign == 0 else 'm'}127_steps", (1 - 2 * polarity) * kept)
 
     lsb = float(np.mean(lsbs))
     # signed codes -127..-1, 0, +1..+127 at +10 uA, built, then the simulated pairs
@@ -238,7 +236,6 @@ def run(folder):
     measure.emit("offset_127_ua", offset_127 * 1e6)
     measure.emit("offset_max_ua", offset_max * 1e6)
     measure.emit("superposition_lsb", worst_fit)
-    measure.emit("lsb_na", lsb * 1e9)
 
 
 def main():

@@ -208,9 +208,23 @@ def bench_xfer(folder):
     emit("error_pct_fs", transfer_error_pct(table["iin"], table["code"], table["iout"], table["izero"]))
 
 
+def worst_in_band(values, low, high):
+    """The value nearest to, or farthest past, either edge of low..high."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to compare with the band")
+    margin = np.minimum(values - low, high - values)
+    return float(values[np.argmin(margin)])
+
+
 def bench_cal(folder):
     table = read_table(os.path.join(folder, "cal_points.txt"), ["code", "iin", "iout"])
     emit("error_pct_fs", transfer_error_pct(table["iin"], table["code"], table["iout"]))
+
+    # the startup row bounds each side from 1 to 4 uA
+    quiescent = read_table(os.path.join(folder, "cal_iq.txt"), ["iq_n", "iq_p"])
+    sides = np.concatenate([quiescent["iq_n"], quiescent["iq_p"]])
+    emit("iq_ua", worst_in_band(sides * 1e6, 1.0, 4.0))
 
 
 def bench_rout(folder):
@@ -246,9 +260,8 @@ def loop_margin(voltage_path, current_path):
 
 
 def bench_loop(folder):
-    margin, unity = loop_margin(os.path.join(folder, "loop_v.txt"), os.path.join(folder, "loop_i.txt"))
+    margin, _ = loop_margin(os.path.join(folder, "loop_v.txt"), os.path.join(folder, "loop_i.txt"))
     emit("pm_deg", margin)
-    emit("ugf_mhz", unity / 1e6)
 
 
 def bench_regloop(folder):

@@ -40,8 +40,11 @@ repeated on this commit. Those under "Whole core" name their runs.
 - **HN replica error from DIBL.** Fix: replica width 16 to 11 um.
 - **V(L) at 24 uA down to 0.446 V at ff_cold.** Fix: replica resistor
   98 to 107 um.
-- **Ringing in transient runs.** Cause: trapezoidal integration on the
-  switched ladder. Fix: the benches use gear.
+- **Ringing in transient runs.** Seen in block transients of the switched
+  ladder and put down to trapezoidal integration. An earlier version of this
+  note said that the benches use gear; none does, and every bench runs with
+  ngspice's default trapezoidal method. The ringing has not been looked for
+  again in the whole-core cal runs, so the cause and a fix are both open.
 
 ## sum_mirror, reg_amp, cur_comp
 
