@@ -34,27 +34,24 @@ clean:
 	rm -rf $(BUILD)
 
 # Loop-broken copies for the stability benches
-benches: $(BUILD)/bench/ampladd_core_loop.spice $(BUILD)/bench/regloop_sum.spice $(BUILD)/bench/regloop_dump.spice
+benches: $(BUILD)/bench/ampladd_core_loop.spice $(BUILD)/bench/regloop_core.spice
 
 $(BUILD)/bench/ampladd_core_loop.spice: spice/ampladd_core.spice scripts/break_loop.py
 	@mkdir -p $(BUILD)/bench
 	python3 -m scripts.break_loop $< ampladd_core xconv SENSE $@
 
-# Regulation loops of sum_mirror opened at the gate of their PMOS source:
-# the summing loop (S_A) and the dump loop (D_A). benches/regloop.sp holds
-# both; reg_amp, which neither leaf copy carries, goes into the first only.
-$(BUILD)/bench/regloop_sum.spice: $(BUILD)/xschem/sum_mirror.spice spice/ampladd_core.spice scripts/break_loop.py scripts/regloop_core.py
+# Regulation loops of sum_mirror opened at the FB pin of each reg_amp, which
+# every feedback path of a loop passes. FB shares its net with the CC pin, so
+# the pin is named. At the PMOS gate the loop through the amplifier and the
+# Miller capacitor would stay closed around the probe.
+$(BUILD)/bench/regloop_core.spice: $(BUILD)/xschem/sum_mirror.spice spice/ampladd_core.spice scripts/break_loop.py scripts/regloop_core.py
 	@mkdir -p $(BUILD)/bench
-	python3 -m scripts.break_loop $< sum_mirror XMPS_SA G_SA $(BUILD)/bench/sum_loop_s.spice
-	python3 -m scripts.regloop_core spice/ampladd_core.spice $(BUILD)/bench/sum_loop_s.spice core_regloop_s $@
+	python3 -m scripts.break_loop $< sum_mirror \
+	  XAMP_SA:FB S_A XAMP_SB:FB S_B XAMP_DA:FB D_A XAMP_DB:FB D_B $(BUILD)/bench/regloop_sum.spice
+	python3 -m scripts.regloop_core spice/ampladd_core.spice $(BUILD)/bench/regloop_sum.spice core_regloop $@
 	@echo '* reg_amp as in $<' >> $@
 	sed -n '/^\.subckt reg_amp /,/^\.ends/p' $< >> $@
 	@grep -q '^\.subckt reg_amp ' $@ || { echo "$@: no reg_amp"; rm -f $@; exit 1; }
-
-$(BUILD)/bench/regloop_dump.spice: $(BUILD)/xschem/sum_mirror.spice spice/ampladd_core.spice scripts/break_loop.py scripts/regloop_core.py
-	@mkdir -p $(BUILD)/bench
-	python3 -m scripts.break_loop $< sum_mirror XMPS_DA G_DA $(BUILD)/bench/sum_loop_d.spice
-	python3 -m scripts.regloop_core spice/ampladd_core.spice $(BUILD)/bench/sum_loop_d.spice core_regloop_d $@
 
 # Trim search rounding over an offset sweep (review finding 6)
 rounding: $(BUILD)/rtl/tb_rounding.vvp

@@ -1,11 +1,15 @@
 # ---------------------------------------------------------------------------
-# break_loop.py   Copy of a subcircuit with one loop opened for a probe
+# break_loop.py   Copy of a subcircuit with loops opened for probes
 # ---------------------------------------------------------------------------
-"""python3 -m scripts.break_loop NETLIST SUBCKT INSTANCE NET OUTPUT
+"""python3 -m scripts.break_loop NETLIST SUBCKT INSTANCE[:PIN] NET [INSTANCE[:PIN] NET ...] OUTPUT
 
-Writes SUBCKT_loop, a copy of SUBCKT in which INSTANCE sees NET_B in place of
-NET.  Both nets become extra ports at the end, upstream NET first, so that a
-bench can place a Tian probe between them."""
+Writes SUBCKT_loop, a copy of SUBCKT in which each INSTANCE sees NET_B in
+place of NET.  PIN names the one pin to move when the instance has several
+on NET, by its position among the nodes (1 is the first) or by its name in
+the instance's .subckt, which must then be in NETLIST.  The new nets become
+extra ports at the end, in the order given: NET then NET_B for an internal
+net, NET_B alone for a net that is already a port, so that a bench can place
+a Tian probe between the two sides."""
 
 import sys
 
@@ -24,8 +28,7 @@ def logical_lines(text):
     return lines
 
 
-def break_loop(text, subckt, instance, net):
-    lines = logical_lines(text)
+def subckt_span(lines, subckt):
     start = next((k for k, line in enumerate(lines)
                   if line.lower().split()[:2] == [".subckt", subckt.lower()]), None)
     if start is None:
@@ -34,36 +37,87 @@ def break_loop(text, subckt, instance, net):
                 if lines[k].lower().split()[:1] == [".ends"]), None)
     if end is None:
         raise BreakError(f".subckt {subckt} has no .ends")
+    return start, end
 
+
+def node_tokens(tokens):
+    """Positions of the nodes of an instance line (X lines end in the cell)."""
+    last = len(tokens)
+    while last > 1 and "=" in tokens[last - 1]:
+        last -= 1
+    if tokens[0][:1].lower() == "x":
+        last -= 1
+    return range(1, last)
+
+
+def pin_position(lines, tokens, instance, pin):
+    """Token index of a pin given by position or by name."""
+    nodes = node_tokens(tokens)
+    if pin.isdigit():
+        position = int(pin)
+        if not 1 <= position <= len(nodes):
+            raise BreakError(f"instance {instance} has no pin {position} (it has {len(nodes)})")
+        return nodes[position - 1]
+    if tokens[0][:1].lower() != "x":
+        raise BreakError(f"instance {instance} is a device; name its pin by position")
+    cell = tokens[nodes.stop]
+    start, _ = subckt_span(lines, cell)
+    ports = [port.lower() for port in lines[start].split()[2:] if "=" not in port]
+    if pin.lower() not in ports:
+        raise BreakError(f"{cell} has no pin {pin}")
+    if len(ports) != len(nodes):
+        raise BreakError(f"instance {instance} has {len(nodes)} nodes, {cell} has {len(ports)} pins")
+    return nodes[ports.index(pin.lower())]
+
+
+def break_loop(text, subckt, breaks):
+    """Open the loops given as (INSTANCE[:PIN], NET) pairs inside SUBCKT."""
+    lines = logical_lines(text)
+    start, end = subckt_span(lines, subckt)
     body = lines[start:end + 1]
     header = body[0].split()
-    if net in header[2:]:
-        raise BreakError(f"{net} is a port of {subckt}; break it one level up")
+    ports = header[2:]
     header[1] = f"{subckt}_loop"
-    header += [net, f"{net}_B"]
-    body[0] = " ".join(header)
 
-    hits = [k for k, line in enumerate(body) if line.split()[:1] and line.split()[0].lower() == instance.lower()]
-    if len(hits) != 1:
-        raise BreakError(f"instance {instance} found {len(hits)} times in {subckt}")
-    tokens = body[hits[0]].split()
-    pins = [k for k, token in enumerate(tokens[1:], start=1) if token == net]
-    if len(pins) != 1:
-        raise BreakError(f"instance {instance} has {len(pins)} pins on {net}")
-    tokens[pins[0]] = f"{net}_B"
-    body[hits[0]] = " ".join(tokens)
+    nets = [net for _, net in breaks]
+    if not breaks or len(set(nets)) != len(nets):
+        raise BreakError(f"each net breaks once; asked for {nets}")
+
+    for spec, net in breaks:
+        instance, _, pin = spec.partition(":")
+        hits = [k for k, line in enumerate(body)
+                if line.split()[:1] and line.split()[0].lower() == instance.lower()]
+        if len(hits) != 1:
+            raise BreakError(f"instance {instance} found {len(hits)} times in {subckt}")
+        tokens = body[hits[0]].split()
+        if pin:
+            position = pin_position(lines, tokens, instance, pin)
+            if tokens[position] != net:
+                raise BreakError(f"pin {pin} of {instance} is on {tokens[position]}, not {net}")
+        else:
+            pins = [k for k in node_tokens(tokens) if tokens[k] == net]
+            if len(pins) != 1:
+                raise BreakError(f"instance {instance} has {len(pins)} pins on {net}; "
+                                 "name the pin as INSTANCE:PIN")
+            position = pins[0]
+        tokens[position] = f"{net}_B"
+        body[hits[0]] = " ".join(tokens)
+        header += [f"{net}_B"] if net in ports else [net, f"{net}_B"]
+
+    body[0] = " ".join(header)
     return "\n".join(body) + "\n"
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) < 5 or len(argv) % 2 == 0:
         print(__doc__.strip().splitlines()[0], file=sys.stderr)
         return 2
-    source, subckt, instance, net, output = argv
+    source, subckt, *pairs, output = argv
+    breaks = list(zip(pairs[0::2], pairs[1::2]))
     try:
         with open(source) as handle:
             text = handle.read()
-        copy = break_loop(text, subckt, instance, net)
+        copy = break_loop(text, subckt, breaks)
     except (OSError, BreakError) as error:
         print(f"break_loop: {error}", file=sys.stderr)
         return 1

@@ -13,6 +13,7 @@ import numpy as np
 
 FULL_SCALE_A = 20e-6          # full-scale input current
 CODES = 127                   # largest magnitude code
+DC_PHASE_DEG = 5.0            # loop phase allowed at the lowest swept frequency
 
 
 class MeasureError(Exception):
@@ -146,27 +147,32 @@ def tian_loop_gain(v_a, v_b, i_probe, i_inject=1.0):
 
 
 def phase_margin_deg(freq, loop_gain):
-    """Phase margin and unity-gain frequency of a negative-feedback loop."""
+    """Smallest phase margin over the unity-gain crossings of a negative-feedback
+    loop, and the frequency of that crossing."""
     freq = np.asarray(freq, dtype=float)
     loop_gain = np.asarray(loop_gain)
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1.0:
         raise MeasureError("loop gain is below one at the lowest frequency")
-    crossing = np.nonzero(magnitude < 1.0)[0]
-    if crossing.size == 0:
-        raise MeasureError("loop gain never crosses one inside the sweep")
-    k = crossing[0]
+    if magnitude[-1] >= 1.0:
+        raise MeasureError("loop gain is still one or more at the highest frequency")
     phase = np.unwrap(np.angle(loop_gain))
-    x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
-    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
-    share = (0.0 - y0) / (y1 - y0)
-    unity = 10 ** (x0 + share * (x1 - x0))
-    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    margin = 180.0 + math.degrees(phase_at)
-    if not -180.0 <= margin <= 180.0:
-        raise MeasureError(f"phase margin reads {margin:.1f} deg, outside +-180 deg; "
-                           "the loop phase was not followed to the crossover")
-    return margin, unity
+
+    # A loop may cross one several times; every crossing needs its margin.
+    worst = None
+    above = magnitude >= 1.0
+    for k in np.nonzero(above[:-1] != above[1:])[0] + 1:
+        x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
+        y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+        share = (0.0 - y0) / (y1 - y0)
+        unity = 10 ** (x0 + share * (x1 - x0))
+        margin = 180.0 + math.degrees(phase[k - 1] + share * (phase[k] - phase[k - 1]))
+        if not -180.0 <= margin <= 180.0:
+            raise MeasureError(f"phase margin reads {margin:.1f} deg at {unity:.4g} Hz, outside "
+                               "+-180 deg; the loop phase was not followed to the crossover")
+        if worst is None or margin < worst[0]:
+            worst = (margin, unity)
+    return worst
 
 
 # ---------------------------------------------------------------------------
@@ -233,7 +239,15 @@ def bench_bw(folder):
     emit("bw_mhz", worst / 1e6)
 
 
-def loop_margin(voltage_path, current_path):
+def require_dc_start(loop_gain):
+    """Refuse a loop whose gain at the lowest frequency is not real and positive."""
+    phase = math.degrees(np.angle(np.asarray(loop_gain)[0]))
+    if abs(phase) > DC_PHASE_DEG:
+        raise MeasureError(f"loop phase reads {phase:.1f} deg at the lowest frequency; "
+                           "the sweep does not start from DC or the feedback is not negative")
+
+
+def read_loop_gain(voltage_path, current_path):
     voltage = read_table(voltage_path, ["frequency", "va_re", "va_im", "vb_re", "vb_im"])
     current = read_table(current_path, ["frequency", "ip_re", "ip_im"])
     if voltage["frequency"].size != current["frequency"].size or not np.allclose(
@@ -242,7 +256,11 @@ def loop_margin(voltage_path, current_path):
     loop_gain = tian_loop_gain(voltage["va_re"] + 1j * voltage["va_im"],
                                voltage["vb_re"] + 1j * voltage["vb_im"],
                                current["ip_re"] + 1j * current["ip_im"])
-    return phase_margin_deg(voltage["frequency"], loop_gain)
+    return voltage["frequency"], loop_gain
+
+
+def loop_margin(voltage_path, current_path):
+    return phase_margin_deg(*read_loop_gain(voltage_path, current_path))
 
 
 def bench_loop(folder):
@@ -251,10 +269,32 @@ def bench_loop(folder):
     emit("ugf_mhz", unity / 1e6)
 
 
+REGLOOP_NODES  = ("sa", "sb", "da", "db")
+REGLOOP_CODES  = (1, 127)
+REGLOOP_INPUTS = (0, 20)          # uA
+
+
 def bench_regloop(folder):
-    margins = [loop_margin(path, path.replace("regloop_v_", "regloop_i_"))[0]
-               for path in tables(folder, "regloop_v_", 8)]
-    emit("pm_deg", min(margins))
+    rows = []
+    for node in REGLOOP_NODES:
+        for code in REGLOOP_CODES:
+            for current in REGLOOP_INPUTS:
+                case = f"{node}_{code}_{current}"
+                try:
+                    freq, loop_gain = read_loop_gain(os.path.join(folder, f"regloop_v_{case}.txt"),
+                                                     os.path.join(folder, f"regloop_i_{case}.txt"))
+                    require_dc_start(loop_gain)
+                    margin, unity = phase_margin_deg(freq, loop_gain)
+                except MeasureError as error:
+                    raise MeasureError(f"loop {node.upper()}, code {code}, {current} uA: {error}") from None
+                rows.append((margin, unity, node, code, current))
+
+    # every loop reading for the designer, beside the figure
+    with open(os.path.join(folder, "regloop_margins.txt"), "w") as handle:
+        handle.write("loop code iin_ua pm_deg ugf_mhz\n")
+        for margin, unity, node, code, current in sorted(rows):
+            handle.write(f"{node.upper():4s} {code:4d} {current:6d} {margin:7.2f} {unity / 1e6:8.4f}\n")
+    emit("pm_deg", min(rows)[0])
 
 
 BENCHES = {

@@ -189,11 +189,116 @@ def test_main_reports_failure(tmp_path, monkeypatch, capsys):
     assert "no such bench output" in capsys.readouterr().err
 
 
-def test_margin_over_180_degrees_is_refused():
-    # a loop gain read with its phase starting at +180 deg reaches the
-    # crossover near +90 deg: 180 + phase is 270 deg, which is no margin
-    freq = np.logspace(0, 8, 161)
-    loop_gain = -1e4 / (1 + 1j * freq / 10.0)
-    assert np.angle(loop_gain[0]) > 3.0
+def test_positive_feedback_at_dc_is_refused():
+    freq = np.logspace(-3, 8, 221)
+    with pytest.raises(measure.MeasureError, match="reads 180.0 deg at the lowest frequency"):
+        measure.require_dc_start(-1e4 / (1 + 1j * freq / 10.0))
+
+
+def test_sweep_that_starts_above_the_pole_is_refused():
+    freq = np.logspace(3, 9, 121)
+    with pytest.raises(measure.MeasureError, match="does not start from DC"):
+        measure.require_dc_start(two_pole_loop(freq, 1e4, 10.0, 1e7))
+    measure.require_dc_start(two_pole_loop(np.logspace(-1, 9, 121), 1e4, 10.0, 1e7))
+
+
+def test_gain_above_one_at_top_of_sweep_is_refused():
+    freq = np.logspace(0, 4, 81)
+    with pytest.raises(measure.MeasureError, match="highest frequency"):
+        measure.phase_margin_deg(freq, two_pole_loop(freq, 1e4, 10.0, 1e7))
+
+
+def test_leading_phase_at_a_crossing_is_refused():
+    # falls through one at 1.7 Hz, two zeros at 100 Hz bring it back above
+    # one near 5 kHz with the phase 88 deg ahead of zero
+    freq = np.logspace(-2, 9, 441)
+    s = 1j * freq
+    loop_gain = 2.0 * (1 + s / 100) ** 2 / ((1 + s) * (1 + s / 1e5) ** 3)
     with pytest.raises(measure.MeasureError, match="outside"):
         measure.phase_margin_deg(freq, loop_gain)
+
+
+def shelf_loop(freq, first_phase_deg, second_phase_deg):
+    """Crosses one at 1 kHz, comes back above one at 10 kHz, crosses again at 100 kHz."""
+    log_freq = np.log10(freq)
+    log_gain = np.interp(log_freq, [0, 3, 3.5, 4, 5, 8], [3, 0, -0.3, 0, 0, -3])
+    log_gain = np.where((log_freq > 4) & (log_freq < 5), 0.2 * np.sin(np.pi * (log_freq - 4)), log_gain)
+    phase = np.interp(log_freq, [-1, 0, 3, 4, 5, 8],
+                      [0, -1, first_phase_deg, -90, second_phase_deg, -200])
+    return 10 ** log_gain * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second", [(-100.0, -150.0), (-150.0, -100.0)])
+def test_worst_of_several_crossings_in_both_orders(first, second):
+    freq = np.logspace(-1, 8, 901)
+    margin, unity = measure.phase_margin_deg(freq, shelf_loop(freq, first, second))
+    assert margin == pytest.approx(30.0, abs=0.5)
+    assert unity == pytest.approx(1e3 if first == -150.0 else 1e5, rel=0.02)
+
+
+# ---------------------------------------------------------------------------
+# Regulation loop bench
+# ---------------------------------------------------------------------------
+
+def probe_tables(folder, case, gain, za, zb):
+    """Tables a Tian probe would give on a loop of a-side gain A, Za and load Zb."""
+    freq = np.logspace(-3, 9, 241)
+    gain, za, zb = gain(freq), za + 0 * freq, zb + 0 * freq
+    v_b = 1.0 / (1.0 + gain + za / zb)
+    v_a = v_b - 1.0
+    v = 1.0 / (1.0 / zb + (1.0 + gain) / za)
+    i_probe = (1.0 + gain) * v / za
+    write_table(folder / f"regloop_v_{case}.txt", ["frequency", "va_re", "va_im", "vb_re", "vb_im"],
+                zip(freq, v_a.real, v_a.imag, v_b.real, v_b.imag))
+    write_table(folder / f"regloop_i_{case}.txt", ["frequency", "ip_re", "ip_im"],
+                zip(freq, i_probe.real, i_probe.imag))
+
+
+def regloop_folder(folder, worst_case):
+    # a-side 1 kohm into a 9 kohm load: the reading must take the 0.9 divider
+    for node in ("sa", "sb", "da", "db"):
+        for code in (1, 127):
+            for current in (0, 20):
+                case = f"{node}_{code}_{current}"
+                pole_2 = 3e5 if case == worst_case else 3e6
+                probe_tables(folder, case, lambda f: two_pole_loop(f, 1e5 / 0.9, 10.0, pole_2), 1e3, 9e3)
+
+
+def expected_margin(pole_2):
+    freq = np.logspace(-3, 9, 241)
+    return measure.phase_margin_deg(freq, two_pole_loop(freq, 1e5, 10.0, pole_2))[0]
+
+
+@pytest.mark.parametrize("worst_case", ["sa_1_0", "db_127_20"])
+def test_regloop_bench_takes_worst_loop(tmp_path, capsys, worst_case):
+    regloop_folder(tmp_path, worst_case)
+    measure.bench_regloop(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(figures) == ["pm_deg"]
+    assert float(figures["pm_deg"]) == pytest.approx(expected_margin(3e5), abs=0.2)
+    assert expected_margin(3e6) - expected_margin(3e5) > 20
+    rows = (tmp_path / "regloop_margins.txt").read_text().splitlines()
+    assert len(rows) == 17
+    node, code, current = worst_case.split("_")
+    assert rows[1].split()[:3] == [node.upper(), code, current]
+
+
+def test_regloop_bench_missing_loop_fails(tmp_path):
+    regloop_folder(tmp_path, "sa_1_0")
+    (tmp_path / "regloop_i_db_1_20.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="loop DB, code 1, 20 uA: .*no such bench output"):
+        measure.bench_regloop(str(tmp_path))
+
+
+def test_regloop_bench_positive_feedback_fails(tmp_path):
+    regloop_folder(tmp_path, "sa_1_0")
+    probe_tables(tmp_path, "da_127_0", lambda f: -two_pole_loop(f, 1e5, 10.0, 3e6), 1e3, 9e3)
+    with pytest.raises(measure.MeasureError, match="loop DA, code 127, 0 uA: loop phase reads"):
+        measure.bench_regloop(str(tmp_path))
+
+
+def test_regloop_bench_garbled_loop_fails(tmp_path):
+    regloop_folder(tmp_path, "sa_1_0")
+    (tmp_path / "regloop_v_sb_127_0.txt").write_text("frequency va_re va_im vb_re vb_im\n1 2 x 4 5\n")
+    with pytest.raises(measure.MeasureError, match="loop SB, code 127, 0 uA: .*unparsed"):
+        measure.bench_regloop(str(tmp_path))
