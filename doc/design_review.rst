@@ -102,7 +102,9 @@ it. Rows marked "pending" are listed in ``signoff/pending`` until they run.
        that stacks an nfet and a pfet diode cannot bias.
      - serious
      - The class-AB control keeps Iq with a loop that works with the two gate voltages crossed.
-     - cal startup row (conveyor Iq after a supply ramp) and loop at every corner
+     - cal row startup, the conveyor's quiescent current per side after a supply ramp from
+       zero, read as device currents in the transient (tt 2.62 uA, ss_cold 2.44, ff_hot
+       2.78, cal bench, schematic); loop at every corner
 
 2 Second reading of the plan
 ============================

@@ -97,15 +97,20 @@ repeated on this commit. Those under "Whole core" name their runs.
   alone. The lower bits carry about 3 % too much against bit 5 and bit 4
   once the conveyor drives the ladder inputs. Cause: not yet found; still
   open.
-- **The regulation loops give no phase margin** (regloop bench, schematic;
-  read at tt in build/signoff/ampladd.sim.regloop; in the CI run of commit
-  d5fce5f it gave no value at all five corners, whose curves were not read).
-  Opened at the gate of their PMOS source, both loops' gain at tt starts at 0 deg, falls to about -60 deg and then rises to about
-  +190 deg before it crosses one at 4 to 22 MHz, so 180 + phase reads 365 to
-  373 deg. Cause: not found; the probe's place (a gate, driven by the
-  amplifier's high-impedance output) or the reading may be wrong. Fix so far:
-  scripts/measure.py refuses a margin outside +-180 deg, and the row stays
-  open.
+- **The regulation loops gave no phase margin** (regloop bench, schematic,
+  tt). Opened at the gate of their PMOS source, both loops' gain started at
+  0 deg, fell to about -60 deg and rose to about +190 deg before it crossed
+  one at 4 to 22 MHz. Cause: the break did not carry every feedback path.
+  reg_amp's Miller RC runs from its output to the regulated node, which is
+  also its FB input, so with the gate opened the path from the output
+  through the RC back to FB stayed closed around the break. Fix: each loop
+  is opened at the FB pin of its reg_amp, where every path passes, and all
+  four loops (S_A, S_B, D_A, D_B) are probed. The method was first checked
+  on a two-pole loop with a known margin (tests/test_tian_probe.py: 65.53
+  against 65.54 deg in closed form). Since then the bench reads 77.3 deg at
+  tt (S_B, code 127, +20 uA), 94.2 at ss_cold and 64.6 at ff_hot, each loop
+  starting at 0 deg with 95 to 108 dB of DC gain. scripts/measure.py
+  refuses a loop whose phase does not start near 0 deg.
 - **Cal runs timed out at 15 min** (signoff sim cal at four corners with 20
   runs sharing 8 cores, build/signoff/pre.cal.*). Cause: a cal run takes
   about 8 min on a core of its own. Fix: the cal bench's limit is 30 min;
