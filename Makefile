@@ -36,9 +36,12 @@ clean:
 # Loop-broken copies for the stability benches
 benches: $(BUILD)/bench/ampladd_core_loop.spice $(BUILD)/bench/regloop_core.spice
 
-$(BUILD)/bench/ampladd_core_loop.spice: spice/ampladd_core.spice scripts/break_loop.py
+# Conveyor loop opened at the X pin of in_steer. Both return paths pass it:
+# through the T-switch and XMS4 to SENSE, and through the pin and the sensor
+# into VCM. At SENSE the VCM path would stay closed around the probe.
+$(BUILD)/bench/ampladd_core_loop.spice: spice/ampladd_core.spice scripts/break_loop.py Makefile
 	@mkdir -p $(BUILD)/bench
-	python3 -m scripts.break_loop $< ampladd_core xconv SENSE $@
+	python3 -m scripts.break_loop $< ampladd_core xsteer X $@
 
 # Regulation loops of sum_mirror opened at the FB pin of each reg_amp, which
 # every feedback path of a loop passes. FB shares its net with the CC pin, so

@@ -278,7 +278,9 @@ def loop_margin(voltage_path, current_path):
 
 
 def bench_loop(folder):
-    margin, _ = loop_margin(os.path.join(folder, "loop_v.txt"), os.path.join(folder, "loop_i.txt"))
+    freq, loop_gain = read_loop_gain(os.path.join(folder, "loop_v.txt"), os.path.join(folder, "loop_i.txt"))
+    require_dc_start(loop_gain)
+    margin, _ = phase_margin_deg(freq, loop_gain)
     emit("pm_deg", margin)
 
 
