@@ -32,13 +32,17 @@ it. Rows marked "pending" are listed in ``signoff/pending`` until they run.
        ladder input, every leg is saturated at its S/D end, and the bit drivers run from V_G.
        The replica sits in ladder_pair beside the ladders, so that it can be matched in the
        drawn core.
-     - xfer at +-20 uA and +-127 (row function_corners); ladder bench rows ladder_input_headroom
-       and ladder_d_offset (input node voltage at 24 uA, INL change with D 20 mV off S)
+     - xfer at +-20 uA and +-127 (row function_corners); ladder bench (benches/ladder.sp) at
+       every corner: ladder_input_headroom, V(L) at 24 uA, 0.469 V worst (ff_cold, limit
+       0.45); ladder_d_offset, INL change with D 20 mV off S, 0.106 to 0.157 LSB against the
+       plan's 0.05 (pending); ladder_dnl and ladder_inl, 1.83 and 1.24 LSB worst (ff_hot,
+       pending). Ladder bench, schematic
    * - 2
      - NMOS summing inputs at 0.5 V leave no room for the sunk output copy's cascode at
        VOUT = 0.5 V, ss_cold, code -127, +20 uA.
      - serious
-     - Summing inputs are regulated PMOS sources at 1.0 V. Path A sources into IOUT, path B is
+     - Summing inputs are regulated PMOS sources at V_S (0.910 V at tt, whole-core operating
+       point of the rin bench, schematic, against the plan's 1.0 V). Path A sources into IOUT, path B is
        turned by a low-voltage-cascode NMOS mirror and sinks from IOUT.
      - xfer at vout 0.5 and 1.1 V (row function_corners); rout over 0.5 to 1.1 V
    * - 3
@@ -46,7 +50,10 @@ it. Rows marked "pending" are listed in ``signoff/pending`` until they run.
        0.6 V, so HN - HP carries a part that moves with VDD and changes sign with b7.
      - serious
      - Push-pull PMOS cascoded at X, and each half copy drain-matched to the device it copies.
-     - halves bench (row halves_error) at tt, ss_cold and ff_cold; dc offset at -127
+     - halves bench (benches/halves.sp) at every corner: halves_offset, 0.049 to 0.064 uA
+       (limit 1.0); halves_gain, 0.70 to 1.33 % FS against 0.5 (pending, the copies' drains sit
+       at 0.26 V against 0.29 V at X under the ladder load). Halves bench, schematic; dc offset
+       at -127
    * - 4
      - The sensor's 1 Mohm returned to VSS draws 0.3 to 0.5 uA that calibration never sees.
      - serious
@@ -58,7 +65,8 @@ it. Rows marked "pending" are listed in ``signoff/pending`` until they run.
        threshold with body effect.
      - serious
      - The sign circuit steers at cascode level with no series switch.
-     - ladder bench and xfer at ss_cold, +-20 uA
+     - ladder bench at every corner with the sign circuit in both positions
+       (ladder_input_headroom); xfer at every corner, +-20 uA
    * - 6
      - A search that keeps each bit while the first polarity holds rounds down and leaves up to
        one step.
@@ -85,7 +93,9 @@ it. Rows marked "pending" are listed in ``signoff/pending`` until they run.
      - A PMOS-input OTA holding the pin at 0.5 V needs 1.75 V at ss_cold.
      - serious
      - VCM of about 0.3 V with a weak-inversion PMOS pair, NMOS switches.
-     - loop at ss_cold
+     - loop at every corner, opened at in_steer's X pin so that the return through the
+       sensor's 1 Mohm and VCM is inside the loop (worst 80.8 deg, ff_hot, -20 uA, loop bench,
+       schematic)
    * - 10
      - Sizing the halves for 40 nA of sign-dependent mismatch needs 70 to 270 pF on the
        class-AB gates.
@@ -101,7 +111,12 @@ it. Rows marked "pending" are listed in ``signoff/pending`` until they run.
      - VDD at ss_cold is below Vgs(n) + Vsg(p) of the push-pull at 2 uA, so a class-AB control
        that stacks an nfet and a pfet diode cannot bias.
      - serious
-     - The class-AB control keeps Iq with a loop that works with the two gate voltages crossed.
+     - The class-AB control sets GP feed-forward from a copy of GN (XM21 against the XM20
+       sources, mirrored into a cascoded PMOS diode), so no nfet and pfet diode are stacked
+       across VDD. This departs from the plan, which asks for a loop; Iq is set by device
+       ratios, and at +20 uA the PMOS side turns fully off (about 2.6 pA a device at tt,
+       loop bench, schematic). The change has had no reviewer's reading yet
+       (``signoff/pending``, class_ab_review).
      - cal row startup, the conveyor's quiescent current per side after a supply ramp from
        zero, read as device currents in the transient (tt 2.62 uA, ss_cold 2.44, ff_hot
        2.78, cal bench, schematic); loop at every corner

@@ -31,7 +31,10 @@ repeated on this commit. Those under "Whole core" name their runs.
 
 - **DNL 4.7 LSB with W16/L4 units.** Cause: the stacked-device law of the
   model makes a 2M branch differ from two M branches in series. Fix: units
-  scanned; W32/L2 gives 0.73 LSB at tt on the ladder bench.
+  scanned; W32/L2 gave 0.73 LSB at tt on a block bench that is not kept.
+  The committed ladder bench (benches/ladder.sp, ideal half sinks, S and D
+  held at V_S) reads 1.00 LSB at tt and 1.83 LSB at ff_hot, so the unit
+  does not yet meet 0.8 LSB on its own.
 - **V_G dip on each code step.** Cause: the bit drivers charged their gates
   from the V_G rail. Fix: a separate V_OFF rail for the drivers' low level
   and 20 pF on V_G.
@@ -93,10 +96,10 @@ repeated on this commit. Those under "Whole core" name their runs.
   edges. In a digital-only deck the 5 ns edge fell between two time points
   and the fault did not show. Fix: one threshold at half the supply.
 - **DNL -0.99 LSB at codes 32 and 96, -0.8 LSB at 16, 48, 80, 112**
-  (dc bench, tt, schematic, whole core) against 0.73 LSB on the ladder bench
-  alone. The lower bits carry about 3 % too much against bit 5 and bit 4
-  once the conveyor drives the ladder inputs. Cause: not yet found; still
-  open.
+  (dc bench, tt, schematic, whole core). The committed ladder bench gives
+  1.00 LSB at tt on the ladder alone, with the steps 31 to 32 and 95 to 96
+  at -0.002 LSB, so most of the error is in the ladder itself and not in
+  the conveyor that drives it. Cause: not yet found; still open.
 - **The regulation loops gave no phase margin** (regloop bench, schematic,
   tt). Opened at the gate of their PMOS source, both loops' gain started at
   0 deg, fell to about -60 deg and rose to about +190 deg before it crossed
@@ -111,6 +114,19 @@ repeated on this commit. Those under "Whole core" name their runs.
   tt (S_B, code 127, +20 uA), 94.2 at ss_cold and 64.6 at ff_hot, each loop
   starting at 0 deg with 95 to 108 dB of DC gain. scripts/measure.py
   refuses a loop whose phase does not start near 0 deg.
+- **The conveyor loop was read from a loop gain that started at -180 deg**
+  (loop bench, schematic, tt). Opened at xconv's SENSE pin, the loop gain
+  at 1 mHz was -3.7e4 at -20 uA and -1.4e4 at zero input, and its phase
+  rose from -180 to -90 deg by 1 kHz, yet the bench reported 86 to 102 deg.
+  Cause: a second return path stayed closed around the break. The pin
+  reaches VCM through the sensor's 1 Mohm, and VCM is the OTA's other input,
+  so X, IIN, the 1 Mohm, VCM (98 ohm from bias_gen), XM12, GN and XMN form a
+  positive loop of about 1e-4 of the main one. With the main loop opened its
+  gain is 0.9 to 3.8, which puts a right-half-plane pole in the opened
+  circuit. Fix: the loop is opened at in_steer's X pin, where both return
+  paths pass; the loop gain now starts real and positive (9.1e3 to 3.9e4 at
+  tt), and scripts/measure.py refuses a loop that does not. Margins after
+  the fix: 86.3 to 102.1 deg at tt, 80.8 deg worst (ff_hot, -20 uA).
 - **Cal runs timed out at 15 min** (signoff sim cal at four corners with 20
   runs sharing 8 cores, build/signoff/pre.cal.*). Cause: a cal run takes
   about 8 min on a core of its own. Fix: the cal bench's limit is 30 min;
