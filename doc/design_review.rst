@@ -169,3 +169,91 @@ the design as built.
      - Equal standing currents are drawn from S_A and S_B and cancel in the subtraction.
      - bw row bandwidth_low_codes at codes +-1 and +-32: 0.67 to 1.50 MHz at code 1 over
        the five corners, bw bench, schematic
+
+3 Review of the class-AB control as built
+=========================================
+
+The conveyor's class-AB control is built feed-forward (row 12 above), not as
+the loop of the plan. It was read by one reviewer who had only the
+specification, the plan and the conveyor and in_steer netlists. Figures
+marked "sim" come from the reviewer's ngspice runs of the conveyor with
+in_steer on the schematic, with ideal bias currents, an ideal VCM of 0.3 V
+and HN and HP held at 0.3 V, and mismatch from the kit's threshold-only
+mismatch libraries with seeds 1 to 40; "hand" marks hand analysis. None of
+these runs is part of the project's benches yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 17
+     - Near the hand-over of the PMOS side, about +2 to +3 uA input, the loop crosses one a
+       second time. Sim, ff, 1.98 V, -40 C, +2.5 uA: 26 deg at 5.4 MHz and 0.5 dB of gain
+       margin; a 0.2 uA step rings at 6 MHz for 1.6 us. Sim, ss, 1.62 V, -40 C, +3 uA:
+       53.8 deg. With mismatch (ff, -40 C) 6 of 8 seeds reach 0 dB of gain margin, and seed
+       3 oscillates at 6.7 MHz with 1.16 uA peak to peak on HN - HP. Cause (hand): the PMOS
+       path has about 9.9 times the gain of the NMOS path down to cut-off, while the poles
+       at G and GP fall with the current in XM22.
+     - serious
+     - Hold the off side at a minimum current with a minimum-selecting class-AB loop, or
+       cut the feed-forward gain and give XM22 and XM30 a floor current, so that the G and
+       GP poles stay above the crossover at every input. Not done yet.
+     - project row conveyor_handover_margin, loop bench on the whole core at +2.5, +3, +3.5
+       and +4 uA with every crossing read: 52.1 deg at ff_hot and 54.5 deg at ff_cold, both
+       at +3.5 uA (schematic, pending); a sweep from -5 to +5 uA with seeds and a transient
+       kick at the worst input are pending (``signoff/pending``, class_ab_handover)
+   * - 18
+     - HP is copied from node G, through two ratioed pairs (XM23 against XMHP, XM30 against
+       XMP) at high gm/Id. Sim at -20 uA over 40 seeds: HP/Ip sigma 8.1 % at tt, 9.4 % at
+       ss_cold, 6.9 % at ff_hot; after the zero-input offset is removed, sigma 1.38 uA at
+       tt and 1.60 uA at ss_cold, worst 3.2 uA, against the plan's 0.3 % sigma a half.
+     - serious
+     - Take HP from the push-pull PMOS current through as few ratioed pairs as possible, in
+       strong inversion and sized for the plan's figure (hand: about 700 times the present
+       area), or revise the budget with a gain trim. Not done yet.
+     - a transfer run with mismatch at -20, -10, +10 and +20 uA that gives each half's
+       gain (pending, ``signoff/pending``, halves_mismatch)
+   * - 19
+     - Offset before trim from the conveyor alone at zero input, sim: mean +113 to +117 nA,
+       sigma 255 to 338 nA; mean plus 3 sigma is 1.13 uA at ss_cold, over the plan's 1.0 uA
+       for every source together, leaving 0.37 uA of the +-1.5 uA trim range.
+     - serious
+     - As row 18.
+     - dc row offset_before_trim with 8 seeds at every corner (printed, stretch); a limit on
+       it against the trim range is pending (``signoff/pending``, halves_mismatch)
+   * - 20
+     - Quiescent current about 2.6 uA a side, not 2 uA (hand 2.75 uA; sim 2.47 to 2.72 uA
+       over the corners, 2.24 to 2.96 uA with mismatch).
+     - minor
+     - Inside the 1 to 4 uA of the startup row; the design value is 2.6 uA.
+     - cal row startup at every corner (2.44 to 2.78 uA, cal bench, schematic)
+   * - 21
+     - XM31 has 36 mV of Vsd - Vdsat at +2 uA, ff, 1.62 V, 125 C (sim), below the 50 mV rule.
+     - minor
+     - Lower CPB or give XM31 more room. Not done yet.
+     - the crossing runs outside CI (fast and hot at low supply), pending with the corners
+   * - 22
+     - Crossover nonlinearity without mismatch, sim: 54 to 141 nA from an endpoint line over
+       +-20 uA, worst at -7 uA (ff, 1.62 V, 125 C); THD -50.0 to -56.0 dBc.
+     - minor
+     - Follows the fix of row 18.
+     - the model's input-nonlinearity term (pending with the model)
+   * - 23
+     - HN copy (XMHN against XMN) sigma 1.66 % at +20 uA (sim, tt), against 0.3 %.
+     - minor here
+     - Resize, or revise the budget.
+     - as row 18
+
+The reviewer found no fault in start-up (ramps of 1 and 10 us, inputs 0 and
++-20 uA, at tt, ss_cold and ff_hot: settled within 2.4 us, never with both
+sides off), in the reversal from +20 to -20 uA and back (within 78 nA in
+1.05 and 1.41 us), in the margins at 0 and +-20 uA (80.9 to 107.3 deg), in
+the input resistance (156 ohm at most, at +3.6 uA) or in the headroom at
+ss_cold (68 mV or more in the GN to GP path). Not read: the extracted
+layout, the real bias generator and loads, calibration mode, the sf and fs
+corners, noise, and reversal and start-up with mismatch.

@@ -87,7 +87,13 @@ repeated on this commit. Those under "Whole core" name their runs.
   inside the circuit (which node conditions Newton so badly) is not found;
   floating nodes seen in the op (CMPI and the comparator's latch in normal
   mode, the park amplifier's PD and PT, the trim gates' stack nodes) are
-  candidates, not proven.
+  candidates, not proven. A newer lead came from the ladder bench, which
+  needs gmin stepping at every point at tt and the hot corners although
+  nothing that reaches bias_gen changes: bias_gen's VCM regulator alone
+  (XMT0/1, XMI1/2, XML1/2, XMS, XMSRC0-3, its bias from ideal sources)
+  fell back to gmin stepping at 11 of 11 points, and did not when either
+  the XMSRC sources or the XMT tail was an ideal current (diagnostic decks
+  outside the repository, schematic, not kept).
 - **The calibration logic ran two states per clock in the cal bench**
   (schematic, tt, build/signoff/ampladd.sim.cal): the trim search kept bit 3
   on a stale decision and left 0.75 uA at code 127. Cause: the logic's input
