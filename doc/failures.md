@@ -106,6 +106,18 @@ repeated on this commit. Those under "Whole core" name their runs.
   1.00 LSB at tt on the ladder alone, with the steps 31 to 32 and 95 to 96
   at -0.002 LSB, so most of the error is in the ladder itself and not in
   the conveyor that drives it. Cause: not yet found; still open.
+- **Weight changes after calibration are lost at some corners** (cal bench,
+  schematic; CI run of commit e365310 and signoff sim --corner
+  ss_cold,ff_hot). error_pct_fs reads 127.6 % FS at ss_cold and 24.6 % FS
+  at ff_hot in the base runs, and 24.7 % FS at tt when the input is held at
+  -20 uA through calibration. At ss_cold the sign bit keeps its old value
+  over the step from -127 to +64; at tt in the held-input run D5 stays high
+  over the same step. ss_hot, ff_cold and the other tt runs are right. No
+  row read error_pct_fs away from the tt base run before, so the loss did
+  not show. Cause: not found. It lies in the logic path (the pin bridges,
+  d_cosim with Icarus, or the combinational code mux in rtl/cal_fsm.sv).
+  Fix: none yet; the rows cal_function_corners and cal_held_input_function
+  now read it and stand in signoff/pending.
 - **The regulation loops gave no phase margin** (regloop bench, schematic,
   tt). Opened at the gate of their PMOS source, both loops' gain started at
   0 deg, fell to about -60 deg and rose to about +190 deg before it crossed
