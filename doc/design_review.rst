@@ -80,8 +80,12 @@ it. Rows marked "pending" are listed in ``signoff/pending`` until they run.
        CAL_DONE rises before the conveyor recovers.
      - serious
      - Switched park rated for +-30 uA, T-switch S_in, and a settle count before CAL_DONE.
-     - cal with IIN held at -20, 0 and +20 uA (rows cal_held_input_offset and
-       cal_held_input_settle) at tt; ss_cold and ff_hot pending
+     - cal with IIN held at -20, 0 and +20 uA (rows cal_held_input_offset,
+       cal_held_input_settle and the other cal_held_input rows) at tt in CI. Run once outside
+       CI at the other four corners (signoff sim cal --corner ss_cold,ff_hot and
+       ss_hot,ff_cold, schematic): offset 0.042 to 0.053 uA, settle 0.062 LSB at most, 33
+       cycles; error_pct_fs misses at ss_cold and ff_hot through the lost weight
+       change (doc/failures.md). In CI at those corners it waits until the corners are closed
    * - 8
      - No reset pin in the specification; with RST_N high from power-up the flops can wake
        done, and calibration can run at 1.3 V.

@@ -28,14 +28,12 @@ ngspice decks in `benches/`, and their figures come from `scripts/measure.py`.
 
 All figures are from schematic simulations (no block is drawn yet), one
 ngspice thread a run. "CI" is the whole `signoff run signoff/ampladd.toml`
-of `.ci/run` on a clean clone of commit e365310 (five corners, and the 8
-mismatch seeds where a row asks for them; verdict SIGNOFF FAIL only because
-two stretch rows stood on the pending list, which signoff refuses; every
-other failed row was pending). "tt" is `signoff sim signoff/ampladd.toml
-BENCH --corner tt --samples 0` on the same circuits. The row
-conveyor_handover_margin came after that run; its figures are from
-`signoff sim ... loop` at each corner with the same inputs. Run folders are
-under build/signoff (not committed).
+of `.ci/run` on a clean clone of commit c91e253 (five corners, and the 8
+mismatch seeds where a row asks for them; verdict SIGNOFF OPEN, 32 of 49
+items passed, every failed row on the pending list, the lock compared and
+passed, the planted fault caught). "tt" is `signoff sim
+signoff/ampladd.toml BENCH --corner tt --samples 0` on the same circuits.
+Run folders are under build/signoff (not committed).
 
 The rows of the specification are listed first.
 
@@ -85,7 +83,7 @@ every figure that a bench prints.
 | vcm_level                | 0.298 V      | 0.275 to 0.323 V                 | 0.25 to 0.33 | rin  | met     |
 | pin_hold                 | 0.73 mV      | 0.97 mV (ff_hot)                 | <= 5      | rin     | met     |
 | dc_superposition         | 0.023 LSB    | 1.14 LSB (tt, seed 8)            | <= 0.1    | dc      | missed  |
-| conveyor_handover_margin | 80.1 deg (+3 uA) | 52.1 deg (ff_hot, +3.5 uA, by signoff sim) | >= 55 | loop | missed |
+| conveyor_handover_margin | 58.3 deg (+3.5 uA) | 52.1 deg (ff_hot, +3.5 uA)    | >= 55     | loop    | missed  |
 | ladder_input_headroom    | 0.537 V      | 0.469 V (ff_cold)                | >= 0.45   | ladder  | met     |
 | ladder_dnl               | 1.00 LSB     | 1.83 LSB (ff_hot)                | <= 0.8    | ladder  | missed  |
 | ladder_inl               | 0.70 LSB     | 1.24 LSB (ff_hot)                | <= 1.0    | ladder  | missed  |
@@ -123,30 +121,29 @@ is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the
 rest of what is used and runs `make test` on a clean clone.
 
 Run times were measured once on this machine (8 cores) in the CI run of
-commit e365310: `.ci/run` took 1620 s wall, of which the signoff run took
-1570 s for the rows and 30 s for the planted fault, and its processes used
-181 CPU-minutes of user time (bash's `times`), over the 150 CPU-minutes
-that a 2-core CI machine allows (listed in `signoff/pending`, ci_budget).
-The table below gives each bench's runs and the sum of their run times,
-taken from the run folders by `scripts/run_times.py`. With eight runs
-sharing eight cores these sums are wall times, so they add up to more than
-the CPU time.
+commit c91e253: `.ci/run` took 1657 s wall, of which the signoff run took
+1601 s for the rows and 31 s for the planted fault, and its processes used
+207 CPU-minutes of user time and 1.9 of system time (bash's `times`), over
+the 150 CPU-minutes that a 2-core CI machine allows (listed in
+`signoff/pending`, ci_budget). The table below gives each bench's runs and
+the sum of their run times, taken from the run folders by
+`scripts/run_times.py`. With eight runs sharing eight cores these sums are
+wall times of single-threaded runs, close to their CPU time.
 
 | bench   | runs | minutes |
 |---------|------|---------|
-| dc      | 40   | 109.7   |
-| cal     | 8    | 30.0    |
-| xfer    | 10   | 27.2    |
-| rout    | 5    | 16.5    |
-| regloop | 5    | 8.2     |
-| ladder  | 5    | 4.3     |
-| rin     | 5    | 2.8     |
-| loop    | 15   | 2.3     |
-| bw      | 15   | 1.8     |
+| dc      | 40   | 116.4   |
+| cal     | 8    | 27.0    |
+| xfer    | 10   | 23.3    |
+| rout    | 5    | 17.2    |
+| regloop | 5    | 8.7     |
+| loop    | 35   | 4.9     |
+| ladder  | 5    | 4.8     |
+| rin     | 5    | 2.2     |
+| bw      | 15   | 1.9     |
 | halves  | 5    | 0.7     |
 | noise   | 5    | 0.4     |
-| total   | 118  | 203.8   |
+| total   | 138  | 207.5   |
 
-The row conveyor_handover_margin adds 20 loop runs of about 5 s each. A cal
-run takes about 2.5 CPU-minutes: five tt runs side by side took 2 min 38 s
-wall and 12.6 CPU-minutes on 8 cores.
+A cal run takes about 2.5 CPU-minutes: five tt runs side by side took
+2 min 38 s wall and 12.6 CPU-minutes on 8 cores.
