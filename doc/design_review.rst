@@ -109,8 +109,12 @@ it. Rows marked "pending" are listed in ``signoff/pending`` until they run.
    * - 11
      - CI needs about 103 CPU minutes, 52 minutes on 2 cores.
      - minor
-     - The dc bench sweeps its codes in one .dc run per sign and level.
-     - CI wall time recorded in the README
+     - The dc bench was to sweep its codes in one .dc run per sign and level. Every
+       whole-core DC point needs gmin stepping, so it became a command bench that simulates
+       about 30 codes a run (doc/failures.md).
+     - CI wall time and each bench's runs and time recorded in the README: 1657 s wall on
+       8 cores and 207 CPU-minutes for the CI run of commit c91e253, over the 150 allowed
+       (``signoff/pending``, ci_budget); not yet run on 2 cores
    * - 12
      - VDD at ss_cold is below Vgs(n) + Vsg(p) of the push-pull at 2 uA, so a class-AB control
        that stacks an nfet and a pfet diode cannot bias.
