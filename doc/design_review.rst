@@ -127,7 +127,7 @@ it. Rows marked "pending" are listed in ``signoff/pending`` until they run.
        (``signoff/pending``, class_ab_review).
      - cal row startup, the conveyor's quiescent current per side after a supply ramp from
        zero, read as device currents in the transient (tt 2.62 uA, ss_cold 2.44, ff_hot
-       2.78, cal bench, schematic); loop at every corner
+       2.78, cal bench, schematic, CI run of commit c91e253); loop at every corner
 
 2 Second reading of the plan
 ============================
@@ -239,7 +239,8 @@ these runs is part of the project's benches yet.
        over the corners, 2.24 to 2.96 uA with mismatch).
      - minor
      - Inside the 1 to 4 uA of the startup row; the design value is 2.6 uA.
-     - cal row startup at every corner (2.44 to 2.78 uA, cal bench, schematic)
+     - cal row startup at every corner (2.44 to 2.78 uA, cal bench, schematic, CI run of
+       commit c91e253)
    * - 21
      - XM31 has 36 mV of Vsd - Vdsat at +2 uA, ff, 1.62 V, 125 C (sim), below the 50 mV rule.
      - minor

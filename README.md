@@ -32,7 +32,9 @@ of `.ci/run` on a clean clone of commit c91e253 (five corners, and the 8
 mismatch seeds where a row asks for them; verdict SIGNOFF OPEN, 32 of 49
 items passed, every failed row on the pending list, the lock compared and
 passed, the planted fault caught). "tt" is `signoff sim
-signoff/ampladd.toml BENCH --corner tt --samples 0` on the same circuits.
+signoff/ampladd.toml BENCH --corner tt --samples 0` on the same circuits,
+except for conveyor_handover_margin, whose tt figure is the CI run's own tt
+run.
 Run folders are under build/signoff (not committed).
 
 The rows of the specification are listed first.

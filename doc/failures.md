@@ -129,7 +129,8 @@ repeated on this commit. Those under "Whole core" name their runs.
   four loops (S_A, S_B, D_A, D_B) are probed. The method was first checked
   on a two-pole loop with a known margin (tests/test_tian_probe.py: 65.53
   against 65.54 deg in closed form). Since then the bench reads 77.3 deg at
-  tt (S_B, code 127, +20 uA), 94.2 at ss_cold and 64.6 at ff_hot, each loop
+  tt (S_B, code 127, +20 uA), 94.2 at ss_cold and 64.6 at ff_hot (signoff
+  sim at each corner, and the CI run of commit c91e253), each loop
   starting at 0 deg with 95 to 108 dB of DC gain. scripts/measure.py
   refuses a loop whose phase does not start near 0 deg.
 - **The conveyor loop was read from a loop gain that started at -180 deg**
@@ -145,6 +146,35 @@ repeated on this commit. Those under "Whole core" name their runs.
   paths pass; the loop gain now starts real and positive (9.1e3 to 3.9e4 at
   tt), and scripts/measure.py refuses a loop that does not. Margins after
   the fix: 86.3 to 102.1 deg at tt, 80.8 deg worst (ff_hot, -20 uA).
+- **Conveyor margin dips where the PMOS side turns off** (loop bench,
+  schematic, whole core, CI run of commit c91e253). At +3.5 uA the conveyor
+  loop reads 52.1 deg at ff_hot and 54.5 deg at ff_cold, against 80 to 107
+  deg at 0 and +-20 uA. Cause: the class-AB control is feed-forward; near
+  the hand-over its PMOS path has about 9.9 times the NMOS path's gain
+  (hand analysis) while the poles at G and GP fall with the current in
+  XM22. Found by the reviewer's reading of the class-AB control
+  (doc/design_review.rst, row 17), which saw a 0.5 dB gain margin and, with
+  mismatch, an oscillation in a conveyor-only bench. Fix: none yet; the row
+  conveyor_handover_margin reads it and stands in signoff/pending.
+- **Half copies lose 0.7 to 1.3 % FS of gain** (halves bench, schematic, CI
+  run of commit c91e253; 1.33 % FS at ff_hot against the project's 0.5).
+  At tt and -20 uA the HP copy gives 20.39 uA for 20.61 uA in the
+  push-pull PMOS, and at +20 uA HN gives 19.885 for 20.000 uA. Cause: not
+  proven; the copies' drains sit at 0.26 V under the ladder load while X
+  sits at 0.29 V, so they are not drain-matched. Fix: none yet
+  (signoff/pending, halves_gain).
+- **D off S moves the ladder INL 2 to 3 times the budget** (ladder bench,
+  schematic, CI run of commit c91e253; 0.106 to 0.157 LSB for 20 mV,
+  against the plan's 0.05). Cause: not found; the legs' output conductance
+  at their S/D ends, which the budget assumed small, is the suspect. Fix:
+  none yet (signoff/pending, ladder_d_offset).
+- **A false operating point in the halves bench at ff_hot** (schematic,
+  run folders outside the repository, not kept). A .dc sweep of the input
+  landed at -20 uA on a solution with X at -0.40 V and VCM at -0.16 V,
+  while the points at -19.75 and -20.25 uA were normal; every point fell
+  back to gmin stepping. Fix, in the bench: the input is stepped in a
+  transient and read at the end of each step; at tt the transient agrees
+  with the .dc to 0.0005 % FS.
 - **Cal runs timed out at 15 min** (signoff sim cal at four corners with 20
   runs sharing 8 cores, build/signoff/pre.cal.*). Cause: a cal run takes
   about 8 min on a core of its own. Fix: the cal bench's limit is 30 min;
