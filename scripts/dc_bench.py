@@ -3,31 +3,27 @@
 # ---------------------------------------------------------------------------
 """The dc bench, run by signoff as a command bench once per corner and
 sample.  It simulates the whole core through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST in two ngspice runs in $SIGNOFF_DIR:
+$SIGNOFF_NETLIST in ngspice runs in $SIGNOFF_DIR:
 
-1. benches/dc_search.sp: offset before trim and the trim search for each
-   sign at code 127 and zero input.
-2. benches/dc_points.sp: with each sign's trim held, one op at each code of
-   CODES, at zero input and at +10 uA.
+1. benches/dc_start.sp: cold operating points at code 127 and zero input,
+   one for each sign, trim cleared, written out whole.
+2. benches/dc_sweep.sp at zero input, once per sign: the offset before trim
+   and the trim search at code 127, then every magnitude code from 127 down
+   with the kept trim.
+3. benches/dc_start.sp again: cold operating points at code 127 and +10 uA
+   with each sign's kept trim.
+4. benches/dc_sweep.sp at +10 uA, once per sign: every magnitude code from
+   127 down with that sign's kept trim.
 
-The other codes are built from the bit weights measured here: in the M-2M
-ladder each bit's leg current goes to S or D, and both are held at VS, so
-the output at any code is the zero-code output plus the weights of its set
-bits, to first order.  With mismatch the difference reaches 1.58 LSB in the
-CI run (signoff/pending, dc_superposition), so there the built codes are not
-trusted.  The carry codes (31/32, 63/64, 95/96, 126/127) are simulated
-directly, and the largest difference between simulated and built output over
-the codes that are not single bits is printed as superposition_lsb.  INL,
-DNL and the smallest step are taken over the built curve and over the
-simulated codes and pairs, whichever is worse.
+Every code is simulated.  Each run starts its ops and its sweep from a
+nodeset made of the matching solution of the first run, leaving out the
+nets that follow the code, the sign and the trim.  Started cold instead,
+every point of the whole core falls back to gmin stepping
+(doc/failures.md).
 
-Why not a DC sweep over every code: the whole core's Newton fails from one
-code to the next, and ngspice restarts each point with gmin stepping, about
-1.5 s a point, 19 min a run (see doc/failures.md).
-
-Writes dc_{pos,neg}_{zero,in}.txt (built curves) and dc_points.txt
-(simulated codes) and prints the figures.  Exits non-zero when a run fails
-or its output is missing.
+Writes dc_{pos,neg}_{zero,in}.txt and prints the figures through
+measure.bench_dc.  Exits non-zero when a run fails or its output is
+missing.
 """
 
 import os
@@ -40,8 +36,8 @@ import numpy as np
 from scripts import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SEARCH_LINE = re.compile(r"^search sign (\d) trim (\d) (\d) (\d) (\d) (\d) kept (\d+)$")
-PRETRIM_LINE = re.compile(r"^search sign (\d) pretrim_ua (\S+)$")
+SEARCH_LINE = re.compile(r"^search trim (\d) (\d) (\d) (\d) (\d) kept (\d+)$")
+PRETRIM_LINE = re.compile(r"^search pretrim_ua (\S+)$")
 
 
 class BenchError(Exception):
@@ -84,18 +80,17 @@ def ngspice(folder, path, log):
     return text
 
 
-CODES = (0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 95, 96, 126, 127)
-BITS = (1, 2, 4, 8, 16, 32, 64)
-PAIRS = ((0, 1), (31, 32), (63, 64), (95, 96), (126, 127))
-POINT_LINE = re.compile(r"^point sign (\d) level (\d) code (\d+) iout (\S+)$")
-
-
-CODE_NODES = re.compile(r"^xcore\.xladder\.(b\d|b\d_n|d\d_n)$")
+# nets that follow the code, the sign or the trim, and the bench's drives
+MOVING_NODES = re.compile(r"^(code|d\d|sgn|ts|t\d|hs|[a-z0-9]+_drive|"
+                          r"xcore\.xladder\.(b\d|b\d_n|d\d_n)|"
+                          r"xcore\.xladder\.xsw\.(sgn_n|sgn_b|cas0|cas1)|"
+                          r"xcore\.xtrim\..*)$")
+SWEEP_LINE = re.compile(r"^(\S+) (\S+)$")
 
 
 def nodeset(nodes_path, out_path):
     """Turn an op written with 'print all' into .nodeset lines for the core's
-    inner nets, leaving out those that follow the weight code."""
+    nets, leaving out those that follow the code, the sign or the trim."""
     if not os.path.isfile(nodes_path):
         raise BenchError(f"{nodes_path}: the search wrote no op")
     values = []
@@ -105,7 +100,7 @@ def nodeset(nodes_path, out_path):
             if not match:
                 continue
             name = match.group(1).lower()
-            if "#" in name or not name.startswith("xcore.") or CODE_NODES.match(name):
+            if "#" in name or name.startswith("m.") or MOVING_NODES.match(name):
                 continue
             values.append(f"v({name})={float(match.group(2)):.9g}")
     if len(values) < 100:
@@ -115,42 +110,97 @@ def nodeset(nodes_path, out_path):
             handle.write(".nodeset " + " ".join(values[start:start + 6]) + "\n")
 
 
-def points_control(trims, sign):
-    """Control section of one sign's points deck: sign and trim by
-    alterparam and one reset, then code and input by alter, without reset."""
-    polarity, t3, t2, t1, t0, _ = trims[sign]
-    lines = [".control", "set num_threads=1",
-             f"alterparam sign_bit = {sign}", f"alterparam trim_sign = {polarity}",
-             f"alterparam trim3 = {t3}", f"alterparam trim2 = {t2}",
-             f"alterparam trim1 = {t1}", f"alterparam trim0 = {t0}",
-             "alterparam half_step = 0", "alterparam iin = 0", "reset"]
-    for level, current in ((0, "0"), (1, "10u")):
-        lines.append(f"alter isens dc = {current}")
-        for code in CODES:
-            lines += [f"alter vcode dc = {code}", "op",
-                      "let value = i(vload)",
-                      f'echo "point sign {sign} level {level} code {code} iout $&value"']
+def search_control():
+    """Trim search at code 127 and zero input, as the logic runs it."""
+    return """let high = v(vdd)
+set high = "$&high"
+let before = i(vload)
+let pretrim = abs(before) * 1e6
+echo "search pretrim_ua $&pretrim"
+let polarity = before gt 0
+set polarity = "$&polarity"
+let level = $polarity * $high
+set level = "$&level"
+alter vts dc = $level
+alter vhs dc = $high
+set kept = 0
+set t3 = 0
+set t2 = 0
+set t1 = 0
+set t0 = 0
+foreach bit 3 2 1 0
+  alter vt{$bit} dc = $high
+  op
+  let now = i(vload) gt 0
+  set now = "$&now"
+  if $now eq $polarity
+    let sum = $kept + 2^$bit
+    set kept = "$&sum"
+    set t{$bit} = 1
+  else
+    alter vt{$bit} dc = 0
+  end
+end
+alter vhs dc = 0
+echo "search trim $polarity $t3 $t2 $t1 $t0 kept $kept"
+"""
+
+
+def trim_alters(trim):
+    polarity, t3, t2, t1, t0 = trim
+    return [f"alter {source} dc = {'$high' if bit else 0}"
+            for source, bit in (("vts", polarity), ("vt3", t3), ("vt2", t2), ("vt1", t1), ("vt0", t0))]
+
+
+def start_control(level, trims):
+    """Control section of one start run: a cold op of each sign at one input
+    and trim, written to nodes_SIGN_LEVEL.txt."""
+    lines = [".control", "set num_threads=1", "op", "let high = v(vdd)", 'set high = "$&high"',
+             f"alter isens dc = {'10u' if level else 0}"]
+    for sign in (0, 1):
+        lines.append(f"alter vsgn dc = {'$high' if sign else 0}")
+        lines += trim_alters(trims[sign])
+        lines += ["op", f"print all > nodes_{sign}_{level}.txt"]
     lines.append(".endc")
     return "\n".join(lines)
 
 
-def built_curve(measured):
-    """Output at every code from the zero-code output and the bit weights."""
-    base = measured[0]
-    weights = {bit: measured[bit] - base for bit in BITS}
-    return np.array([base + sum(weights[bit] for bit in BITS if code & bit)
-                     for code in range(128)])
+def sweep_control(trim=None):
+    """Control section of one sweep run: the search, or the held trim, then
+    every code from 127 down, written to sweep.txt."""
+    lines = [".control", "set num_threads=1", "save i(vload) v(vdd)", "op"]
+    if trim is None:
+        lines.append(search_control())
+    else:
+        lines += ["let high = v(vdd)", 'set high = "$&high"'] + trim_alters(trim)
+    lines += ["dc vcode 127 0 -1", "let iout = i(vload)", 'echo "code iout" > sweep.txt',
+              "let index = 0", "while index lt length(iout)", "  let code = 127 - index",
+              "  let value = iout[index]", '  echo "$&code $&value" >> sweep.txt',
+              "  let index = index + 1", "end", ".endc"]
+    return "\n".join(lines)
 
 
-def linearity(curve, measured):
-    """INL, DNL and LSB over the built curve and the simulated codes."""
-    inl, dnl, lsb = measure.endpoint_linearity(curve)
-    line = lambda code: curve[0] + lsb * code
-    for code, value in measured.items():
-        inl = max(inl, abs(value - line(code)) / abs(lsb))
-    for low, high in PAIRS:
-        dnl = max(dnl, abs((measured[high] - measured[low]) / lsb - 1.0))
-    return inl, dnl, lsb
+def read_sweep(path):
+    """Output at codes 0..127 from one sweep table of dc_sweep.sp."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: the sweep wrote no table")
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if not lines or lines[0] != "code iout":
+        raise BenchError(f"{path}: no 'code iout' header")
+    current = {}
+    for line in lines[1:]:
+        match = SWEEP_LINE.match(line)
+        try:
+            code, value = float(match.group(1)), float(match.group(2))
+        except (AttributeError, ValueError):
+            raise BenchError(f"{path}: unparsed line '{line}'") from None
+        if code != round(code):
+            raise BenchError(f"{path}: code {code} is not a whole number")
+        current[round(code)] = value
+    if sorted(current) != list(range(128)):
+        raise BenchError(f"{path}: {len(current)} codes, not 0..127")
+    return np.array([current[code] for code in range(128)])
 
 
 def write_table(path, current):
@@ -160,82 +210,64 @@ def write_table(path, current):
             handle.write(f"{code} {value:.12e}\n")
 
 
+def sweep(folder, sign, level, trim=None):
+    """One dc_sweep.sp run from its own nodeset; returns its log and table."""
+    name = f"{sign}_{level}"
+    nodeset(os.path.join(folder, f"nodes_{name}.txt"), os.path.join(folder, f"nodeset_{name}.spice"))
+    path = deck("benches/dc_sweep.sp", folder, f"sweep_{name}.sp",
+                {"sign_bit": sign, "input": "10u" if level else 0})
+    with open(path) as handle:
+        body = handle.read()
+    if body.count(".include nodeset.spice") != 1 or body.count("* @CONTROL@") != 1:
+        raise BenchError("benches/dc_sweep.sp: no single nodeset include or control mark")
+    body = body.replace(".include nodeset.spice", f".include nodeset_{name}.spice")
+    with open(path, "w") as handle:
+        handle.write(body.replace("* @CONTROL@", sweep_control(trim)))
+    text = ngspice(folder, path, f"sweep_{name}.log")
+    table = os.path.join(folder, f"sweep_{name}.txt")
+    os.replace(os.path.join(folder, "sweep.txt"), table)
+    return text, read_sweep(table)
+
+
+def start(folder, level, trims):
+    """One dc_start.sp run: cold ops of both signs at one input."""
+    path = deck("benches/dc_start.sp", folder, f"start_{level}.sp")
+    with open(path) as handle:
+        body = handle.read()
+    if body.count("* @CONTROL@") != 1:
+        raise BenchError("benches/dc_start.sp: no single control mark")
+    with open(path, "w") as handle:
+        handle.write(body.replace("* @CONTROL@", start_control(level, trims)))
+    ngspice(folder, path, f"start_{level}.log")
+
+
 def run(folder):
-    text = ngspice(folder, deck("benches/dc_search.sp", folder, "search.sp"), "search.log")
-    trims, pretrim = {}, {}
-    for line in text.splitlines():
-        line = line.strip()
-        match = SEARCH_LINE.match(line)
-        if match:
-            trims[int(match.group(1))] = [int(match.group(k)) for k in range(2, 8)]
-        match = PRETRIM_LINE.match(line)
-        if match:
-            pretrim[int(match.group(1))] = float(match.group(2))
-    if sorted(trims) != [0, 1] or sorted(pretrim) != [0, 1]:
-        raise BenchError("search.log: the search did not report both signs")
+    start(folder, 0, {0: [0] * 5, 1: [0] * 5})
 
-    points = {}
+    pretrim, trims, zeros, fallbacks = [], {}, {}, 0
     for sign in (0, 1):
-        nodeset(os.path.join(folder, f"nodes_{sign}.txt"), os.path.join(folder, "nodeset.spice"))
-        path = deck("benches/dc_points.sp", folder, f"points_{sign}.sp")
-        with open(path) as handle:
-            body = handle.read()
-        if "* @CONTROL@" not in body:
-            raise BenchError("benches/dc_points.sp: no control mark")
-        with open(path, "w") as handle:
-            handle.write(body.replace("* @CONTROL@", points_control(trims, sign)))
-        text = ngspice(folder, path, f"points_{sign}.log")
-        for line in text.splitlines():
-            match = POINT_LINE.match(line.strip())
-            if match:
-                key = (int(match.group(1)), int(match.group(2)), int(match.group(3)))
-                points[key] = float(match.group(4))
-    expected = {(sign, level, code) for sign in (0, 1) for level in (0, 1) for code in CODES}
-    if set(points) != expected:
-        raise BenchError(f"points.log: {len(expected - set(points))} of {len(expected)} points missing")
-    with open(os.path.join(folder, "dc_points.txt"), "w") as handle:
-        handle.write("sign level code iout\n")
-        for key in sorted(points):
-            handle.write(f"{key[0]} {key[1]} {key[2]} {points[key]:.12e}\n")
+        text, zeros[sign] = sweep(folder, sign, 0)
+        searches = [SEARCH_LINE.match(line.strip()) for line in text.splitlines()]
+        before = [PRETRIM_LINE.match(line.strip()) for line in text.splitlines()]
+        searches = [match for match in searches if match]
+        before = [match for match in before if match]
+        if len(searches) != 1 or len(before) != 1:
+            raise BenchError(f"sweep_{sign}_0.log: the search did not report once")
+        pretrim.append(float(before[0].group(1)))
+        trims[sign] = [int(searches[0].group(k)) for k in range(1, 6)]
+        fallbacks += text.lower().count("starting dynamic gmin stepping")
 
-    curves, worst_inl, worst_dnl, lsbs, worst_fit = {}, 0.0, 0.0, [], 0.0
+    start(folder, 1, trims)
     for sign, label in ((0, "pos"), (1, "neg")):
-        for level, name in ((0, "zero"), (1, "in")):
-            measured = {code: points[sign, level, code] for code in CODES}
-            curve = built_curve(measured)
-            curves[label, name] = (curve, measured)
-            write_table(os.path.join(folder, f"dc_{label}_{name}.txt"), curve)
-        curve, measured = curves[label, "in"]
-        inl, dnl, lsb = linearity(curve, measured)
-        worst_inl, worst_dnl = max(worst_inl, inl), max(worst_dnl, dnl)
-        lsbs.append(abs(lsb))
-        for name in ("zero", "in"):
-            built, simulated = curves[label, name]
-            for code, value in simulated.items():
-                worst_fit = max(worst_fit, abs(value - built[code]) / abs(lsb))
+        text, loaded = sweep(folder, sign, 1, trims[sign])
+        fallbacks += text.lower().count("starting dynamic gmin stepping")
+        write_table(os.path.join(folder, f"dc_{label}_zero.txt"), zeros[sign])
+        write_table(os.path.join(folder, f"dc_{label}_in.txt"), loaded)
 
-    lsb = float(np.mean(lsbs))
-    # signed codes -127..-1, 0, +1..+127 at +10 uA, built, then the simulated pairs
-    signed = np.concatenate([curves["neg", "in"][0][:0:-1], curves["pos", "in"][0]])
-    step = measure.min_step_lsb(signed, lsb)
-    for label in ("pos", "neg"):
-        measured = curves[label, "in"][1]
-        direction = 1.0 if label == "pos" else -1.0
-        for low, high in PAIRS:
-            step = min(step, direction * (measured[high] - measured[low]) / lsb)
-    zero_all = [curves[label, "zero"][0] for label in ("pos", "neg")]
-    zero_sim = [value for (sign, level, code), value in points.items() if level == 0]
-    offset_127 = max(abs(points[0, 0, 127]), abs(points[1, 0, 127]))
-    offset_max = max(float(np.max(np.abs(np.concatenate(zero_all)))),
-                     max(abs(value) for value in zero_sim))
-
-    measure.emit("offset_pretrim_ua", max(pretrim.values()))
-    measure.emit("inl_lsb", worst_inl)
-    measure.emit("dnl_lsb", worst_dnl)
-    measure.emit("min_step_lsb", step)
-    measure.emit("offset_127_ua", offset_127 * 1e6)
-    measure.emit("offset_max_ua", offset_max * 1e6)
-    measure.emit("superposition_lsb", worst_fit)
+    if fallbacks:
+        print(f"dc_bench: note: {fallbacks} ops or points fell back to gmin stepping", file=sys.stderr)
+    measure.emit("offset_pretrim_ua", max(pretrim))
+    measure.bench_dc(folder)
 
 
 def main():

@@ -1,11 +1,13 @@
-* dc_points: output at the bit codes and the carry codes, both signs, two inputs
+* dc_start: cold operating points of the whole core, code 127, both signs and inputs
 * ---------------------------------------------------------------------------
-* dc_points.sp   Output of the whole core at chosen codes, trim held
+* dc_start.sp   Starting solution of the dc bench's sweeps
 * ---------------------------------------------------------------------------
 * Part of the dc bench (scripts/dc_bench.py), which writes the control
-* section and runs it once per sign: the trim that dc_search.sp kept, then
-* one op per code at zero input and at +10 uA, each op started from the
-* search's first op of that sign (nodeset), which saves gmin stepping.
+* section: the op of each sign, at zero input with the trim cleared or at
+* +10 uA with the kept trim, written out whole. Each becomes the nodeset of
+* one dc_sweep.sp run, whose ops and sweep then converge from point to
+* point. A nodeset taken at another trim makes the sweep fall back to gmin
+* stepping at +10 uA.
 .include $ROOT/spice/ampladd_core.spice
 .include $ROOT/benches/parts.spice
 
@@ -16,8 +18,6 @@ xcore VDD 0 IIN VCM IREF IOUT CLK CAL SGN D6 D5 D4 D3 D2 D1 D0
 rload IOUT nload 1k
 cload IOUT 0 2p
 vload nload 0 dc 0.8
-
-.include nodeset.spice
 
 * @CONTROL@
 .end

@@ -64,36 +64,38 @@ repeated on this commit. Those under "Whole core" name their runs.
 
 ## Whole core
 
-- **Every DC point of the whole core needs gmin stepping** (schematic, tt;
-  runs in build/signoff/ampladd.sim.rin and ampladd.sim.dc). The dc bench
-  took 19 min at tt as one deck that swept the code. Found since, on
-  diagnostic copies of the rin and dc decks in run folders outside the
-  repository (not kept): a whole-core op reached by gmin stepping is a poor
-  start for the next sweep point, which fails Newton in turn; the same op
-  given back as .nodeset converges in 7 iterations and the next points in a
-  few each. A code step moves the weight pins rail to rail and fails Newton
-  even from a clean start; so does a bit level computed by floor() in a
-  B-source node of its own, while the same expression inline converges.
-  Options that did not help: itl1/itl2 up to 1000, reltol 1e-3 and 1e-5,
-  abstol, vntol, gmin 1e-9 to 1e-10, rshunt 1e9 to 1e12, KLU, gminsteps 3
-  to 10. Fix, in the bench: the dc bench is now a command bench
-  (scripts/dc_bench.py). The search's first op of each sign is written out
-  and given back as .nodeset to one op per simulated code; the code and the
-  input move by `alter`, without `reset`. Codes other than the single bits
-  are built from the measured bit weights, and the carry codes are
-  simulated as a check (superposition_lsb, 0.023 LSB at tt nominal; in the
-  CI run up to 1.58 LSB with mismatch, so the built codes are not trusted
-  there and the item stays open). The root cause
-  inside the circuit (which node conditions Newton so badly) is not found;
-  floating nodes seen in the op (CMPI and the comparator's latch in normal
-  mode, the park amplifier's PD and PT, the trim gates' stack nodes) are
-  candidates, not proven. A newer lead came from the ladder bench, which
-  needs gmin stepping at every point at tt and the hot corners although
-  nothing that reaches bias_gen changes: bias_gen's VCM regulator alone
-  (XMT0/1, XMI1/2, XML1/2, XMS, XMSRC0-3, its bias from ideal sources)
-  fell back to gmin stepping at 11 of 11 points, and did not when either
-  the XMSRC sources or the XMT tail was an ideal current (diagnostic decks
-  outside the repository, schematic, not kept).
+- **Every DC point of the whole core needs gmin stepping** (schematic, tt).
+  A cold op of the whole core fails plain Newton and falls back to dynamic,
+  then true gmin stepping (about 2400 iterations, 2 to 3 s). In a `.dc`
+  sweep started that way, every later point falls back too, even a point
+  at which nothing changes. Diagnostic decks outside the repository (not
+  kept) narrowed it down as follows. Plain Newton from a cold start fails
+  on bias_gen alone (its VCM regulator), on the conveyor alone, on
+  sum_mirror with the ladders, and on a seven-transistor test loop of the
+  kit's devices (a five-transistor OTA driving a PMOS pass device into a
+  12 uA load, 500 iterations allowed); the same OTA as a follower
+  converges in 12 iterations. In that loop a 1 to 10 Mohm resistor from the
+  OTA output to either rail makes Newton converge in 13 to 81 iterations,
+  but in the conveyor and the whole core such resistors work or fail
+  without pattern (one at the conveyor's PD node converges, the same at
+  every node does not), and 1 Mohm to 100 kohm at every amplifier output
+  of the core still fails. Parking the nodes that float in normal mode
+  (CMPI and the comparator latch, the trim stack nodes, the park
+  amplifier's PD, PT and PG, bias_ok's KN and KS, VCNC) with 1 Mohm did not
+  change the count. Options that did not help: itl1 up to 5000, reltol
+  1e-3, abstol, vntol, rshunt 1e7 to 1e9, KLU, pivtol, gminfactor,
+  gminsteps, noopiter. Plain Newton from a cold start is therefore not
+  reached (signoff/pending, dc_root_cause). Fix, in the bench: a `.dc`
+  sweep whose first point starts from a .nodeset of a converged op runs
+  from point to point with no gmin stepping, about 22 iterations a point,
+  and gives the same output as gmin-stepped ops within 0.2 pA. The dc
+  bench now writes the op of each sign and input out whole and gives it
+  back as the nodeset of that sweep, leaving out the nets that follow the
+  code, the sign and the trim. A nodeset taken at another trim makes the
+  +10 uA sweep fall back at every point, so the +10 uA ops are taken again
+  with the kept trims. Every code is simulated, and no code is built from
+  bit weights any more. A point still costs about 0.4 s at tt, because each
+  of its iterations evaluates every device.
 - **The calibration logic ran two states per clock in the cal bench**
   (schematic, tt, build/signoff/ampladd.sim.cal): the trim search kept bit 3
   on a stale decision and left 0.75 uA at code 127. Cause: the logic's input
