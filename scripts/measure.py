@@ -253,6 +253,43 @@ def bench_bw(folder):
     emit("bw_mhz", worst / 1e6)
 
 
+LSB_A = 78.125e-9             # 1 LSB at +10 uA input
+SUPPLY_MIN_V = 1.62           # lowest specified supply
+HOLD_START_S = 70e-6          # the supply bench's down ramp starts here
+
+
+def supply_thresholds(time, vdd, ok, iout):
+    """Supply at which BIAS_OK rises on the way up and falls on the way
+    down, and the supply on the way down below which the output leaves its
+    value at the lowest specified supply by more than 1 LSB."""
+    time, vdd, ok, iout = (np.asarray(x, dtype=float) for x in (time, vdd, ok, iout))
+    high = ok > 0.5 * vdd
+    up = (time < HOLD_START_S) & (vdd > 0.5)
+    rising = np.flatnonzero(up[1:] & high[1:] & ~high[:-1]) + 1
+    if rising.size == 0:
+        raise MeasureError("BIAS_OK never rises on the supply ramp")
+    down = time >= HOLD_START_S
+    if not np.all(high[down & (vdd >= SUPPLY_MIN_V)]):
+        raise MeasureError("BIAS_OK is low inside the specified supply range")
+    falling = np.flatnonzero(down[1:] & high[:-1] & ~high[1:]) + 1
+    if falling.size == 0:
+        raise MeasureError("BIAS_OK never falls on the way down")
+    start = np.flatnonzero(down & (vdd <= SUPPLY_MIN_V))
+    if start.size == 0:
+        raise MeasureError("the down ramp never reaches the lowest specified supply")
+    reference = iout[start[0]]
+    off = np.flatnonzero(down & (vdd <= SUPPLY_MIN_V) & (np.abs(iout - reference) > LSB_A))
+    hold = vdd[off[0]] if off.size else float(np.min(vdd[down]))
+    return float(vdd[rising[0]]), float(vdd[falling[0]]), float(hold)
+
+
+def bench_supply(folder):
+    table = read_table(os.path.join(folder, "supply.txt"), ["time", "vdd_pin", "ok", "iout"])
+    release, drop, hold = supply_thresholds(table["time"], table["vdd_pin"], table["ok"], table["iout"])
+    emit("release_v", release)
+    emit("drop_margin_v", drop - hold)
+
+
 def require_dc_start(loop_gain):
     """Refuse a loop whose gain at the lowest frequency is not real and positive."""
     phase = math.degrees(np.angle(np.asarray(loop_gain)[0]))
@@ -320,6 +357,7 @@ BENCHES = {
     "bw": bench_bw,
     "loop": bench_loop,
     "regloop": bench_regloop,
+    "supply": bench_supply,
 }
 
 

@@ -302,3 +302,59 @@ def test_regloop_bench_garbled_loop_fails(tmp_path):
     (tmp_path / "regloop_v_sb_127_0.txt").write_text("frequency va_re va_im vb_re vb_im\n1 2 x 4 5\n")
     with pytest.raises(measure.MeasureError, match="loop SB, code 127, 0 uA: .*unparsed"):
         measure.bench_regloop(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# Supply detector
+# ---------------------------------------------------------------------------
+
+def supply_ramp(release=1.50, drop=1.36, hold=1.20, step=-150e-9):
+    """Supply bench waveform: up to 1.98 V by 60 us, down from 70 us, with
+    BIAS_OK and an output that leaves its value below the hold limit."""
+    time = np.linspace(0.0, 192.5e-6, 3851)
+    vdd = np.interp(time, [0, 60e-6, 70e-6, 192.5e-6], [0, 1.98, 1.98, 1.0])
+    up = time < 70e-6
+    ok = np.where(up, vdd >= release, vdd >= drop) * vdd
+    iout = np.where(up | (vdd >= hold), 9.9e-6, 9.9e-6 + step)
+    return time, vdd, ok, iout
+
+
+def test_supply_thresholds_known_values():
+    release, drop, hold = measure.supply_thresholds(*supply_ramp())
+    assert release == pytest.approx(1.50, abs=0.002)
+    assert drop == pytest.approx(1.36, abs=0.002)
+    assert hold == pytest.approx(1.20, abs=0.002)
+
+
+def test_supply_hold_limit_either_direction():
+    for step in (-150e-9, +150e-9):
+        _, _, hold = measure.supply_thresholds(*supply_ramp(hold=1.31, step=step))
+        assert hold == pytest.approx(1.31, abs=0.002)
+
+
+def test_supply_small_output_change_is_not_a_loss():
+    _, _, hold = measure.supply_thresholds(*supply_ramp(step=-50e-9))
+    assert hold == pytest.approx(1.0, abs=0.002)
+
+
+def test_supply_without_release_fails():
+    time, vdd, ok, iout = supply_ramp()
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        measure.supply_thresholds(time, vdd, 0 * ok, iout)
+
+
+def test_supply_low_inside_range_fails():
+    with pytest.raises(measure.MeasureError, match="inside the specified"):
+        measure.supply_thresholds(*supply_ramp(drop=1.70))
+
+
+def test_supply_bench_prints_margin(tmp_path, capsys):
+    time, vdd, ok, iout = supply_ramp()
+    with open(tmp_path / "supply.txt", "w") as handle:
+        handle.write("time vdd_pin ok iout\n")
+        for row in zip(time, vdd, ok, iout):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    measure.bench_supply(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(figures["release_v"]) == pytest.approx(1.50, abs=0.003)
+    assert float(figures["drop_margin_v"]) == pytest.approx(0.16, abs=0.003)
