@@ -7,6 +7,7 @@ with SIGNOFF_DIR pointing at the run folder."""
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -290,6 +291,28 @@ def bench_supply(folder):
     emit("drop_margin_v", drop - hold)
 
 
+def newton_figures(log_text):
+    """Iterations of a cold op and the number of fallbacks to gmin or
+    source stepping or to a transient op, from an ngspice log."""
+    counts = [int(value) for value in re.findall(r"^Total iterations = (\d+)$", log_text, re.M)]
+    if len(counts) != 1:
+        raise MeasureError(f"log holds {len(counts)} iteration counts, not one")
+    notes = ("starting dynamic gmin stepping", "starting true gmin stepping",
+             "starting spice3 gmin stepping", "starting source stepping", "transient op started")
+    lower = log_text.lower()
+    return counts[0], sum(lower.count(note) for note in notes)
+
+
+def bench_newton(folder):
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no ngspice log")
+    with open(path) as handle:
+        iterations, fallbacks = newton_figures(handle.read())
+    emit("iterations", iterations)
+    emit("fallbacks", fallbacks)
+
+
 def require_dc_start(loop_gain):
     """Refuse a loop whose gain at the lowest frequency is not real and positive."""
     phase = math.degrees(np.angle(np.asarray(loop_gain)[0]))
@@ -358,6 +381,7 @@ BENCHES = {
     "loop": bench_loop,
     "regloop": bench_regloop,
     "supply": bench_supply,
+    "newton": bench_newton,
 }
 
 

@@ -358,3 +358,23 @@ def test_supply_bench_prints_margin(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(figures["release_v"]) == pytest.approx(1.50, abs=0.003)
     assert float(figures["drop_margin_v"]) == pytest.approx(0.16, abs=0.003)
+
+
+# ---------------------------------------------------------------------------
+# Cold-start convergence
+# ---------------------------------------------------------------------------
+
+def test_newton_plain_convergence():
+    assert measure.newton_figures("Doing analysis\nTotal iterations = 23\n") == (23, 0)
+
+
+def test_newton_counts_each_fallback():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+           "Total iterations = 2379\n")
+    assert measure.newton_figures(log) == (2379, 2)
+
+
+def test_newton_without_count_fails():
+    with pytest.raises(measure.MeasureError, match="iteration counts"):
+        measure.newton_figures("Note: Starting source stepping\n")
