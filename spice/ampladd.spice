@@ -6,8 +6,15 @@
 * one threshold at half the supply: with a band between two thresholds it
 * passes an unknown level on each edge, and Icarus takes 0->X and X->1 as two
 * rising clock edges (doc/failures.md).
+*
+* The logic's outputs leave 50 ns after the input that causes them, which
+* must exceed the transient's largest time step (20 ns in the cal bench).
+* d_cosim posts an output at once only when it falls within this delay of
+* the end of the accepted step. Otherwise it cuts the step short and posts
+* the output in a later call, and when ngspice backs that call's step up the
+* output is lost for good and Icarus runs ahead of ngspice (doc/failures.md).
 
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"]
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"] delay=50n
 .model logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
