@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-.PHONY: all netlists rtl benches test main signoff clean
+.PHONY: all netlists rtl benches test main signoff clean rounding weight ramp_1ms
 
 all: netlists rtl benches
 
@@ -65,14 +65,40 @@ $(BUILD)/rtl/tb_rounding.vvp: rtl/cal_fsm.sv tests/rtl/tb_rounding.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ $^
 
+# Weight changes at the clock edge, tied reset and restarted search
+weight: $(BUILD)/rtl/tb_weight.vvp
+	vvp -n $< | tee $(BUILD)/rtl/weight.log
+	@grep -q '^weight failures = 0$$' $(BUILD)/rtl/weight.log
+
+$(BUILD)/rtl/tb_weight.vvp: rtl/cal_fsm.sv tests/rtl/tb_weight.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
+
 # Whole multiplier at typical
 main: all
 	signoff sim signoff/ampladd.toml cal --corner tt --samples 0
 
+# Whole multiplier through a 1 ms supply ramp at typical, run by hand and
+# recorded in doc/cal_ramp_1ms.md. The same call repeats the supply hold.
+RAMP_RUN := $(BUILD)/signoff/cal_ramp_1ms
+
+ramp_1ms: all
+	signoff sim signoff/ampladd.toml cal --corner tt --samples 0 --at vdd_ramp=1e-3 --out $(RAMP_RUN)
+	@post=$$(ls $(RAMP_RUN)/spec/cal/tt_*vdd_ramp*/post.log | grep -v vdd_hold); \
+	test -n "$$post" && grep -q '^done_in_hold = ' $$post || { echo "ramp_1ms: no figures in $(RAMP_RUN)"; exit 1; }; \
+	{ printf '# Cal bench through a 1 ms supply ramp\n\n'; \
+	  printf 'Made by make ramp_1ms at commit %s: cal bench, tt, schematic. VDD\n' "$$(git rev-parse --short HEAD)"; \
+	  printf 'ramps from 0 to 1.8 V over 1 ms with RST_N tied to it, and the clock\n'; \
+	  printf 'runs from 0.5 ms. done_in_hold is 1 when CAL_DONE rose before VDD\n'; \
+	  printf 'reached 98 %% of its final value. The figures are:\n\n'; \
+	  printf '| Figure | Value |\n|---|---|\n'; \
+	  sed -n 's/^\([a-z_0-9]*\) = \(.*\)$$/| \1 | \2 |/p' $$post; } > doc/cal_ramp_1ms.md
+	@cat doc/cal_ramp_1ms.md
+
 # Everything that CI runs
 test: all
 	python3 -m pytest -q tests; status=$$?; [ $$status -eq 0 ]
-	$(MAKE) rounding
+	$(MAKE) rounding weight
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
