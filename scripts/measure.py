@@ -223,14 +223,229 @@ def worst_in_band(values, low, high):
     return float(values[np.argmin(margin)])
 
 
-def bench_cal(folder):
-    table = read_table(os.path.join(folder, "cal_points.txt"), ["code", "iin", "iout"])
-    emit("error_pct_fs", transfer_error_pct(table["iin"], table["code"], table["iout"]))
+# ---------------------------------------------------------------------------
+# Chained calibrations
+# ---------------------------------------------------------------------------
 
-    # the startup row bounds each side from 1 to 4 uA
-    quiescent = read_table(os.path.join(folder, "cal_iq.txt"), ["iq_n", "iq_p"])
-    sides = np.concatenate([quiescent["iq_n"], quiescent["iq_p"]])
-    emit("iq_ua", worst_in_band(sides * 1e6, 1.0, 4.0))
+LSB_10UA_A = 10e-6 / 128      # one code step at 10 uA input
+WEIGHT_TOLERANCE_LSB = 4      # a wrong code, not linearity
+LONG_READ_S = 1.0e-6          # read span of a window of 2.5 us or more
+SHORT_READ_S = 0.4e-6         # read span of a shorter window
+READ_GUARD_S = 50e-9          # read span end before the window end
+QUIESCENT_READ_S = 1.5e-6     # supply and conveyor currents at the end of window 0
+TEST_POINTS = 10              # base windows before the weight windows
+WEIGHT_WINDOWS = 32
+RAISED_FRACTION = 0.98        # supply counted as raised above this share of its end value
+
+# calibrations in the order they run, with the suffix of their figures
+SEGMENTS = (("tied reset", "_tied"), ("+20 uA held", "_held_pos"), ("reset mid-search", "_restart"),
+            ("-20 uA held", "_held_neg"), ("base", ""))
+
+WAVE_COLUMNS = ["time", "vdd_v", "clk_v", "rst_v", "ok_v", "done_v", "iout", "idd", "count", "window",
+                "code", "iin", "pins", "iq_n", "iq_p0", "iq_p1", "iq_p2"]
+
+
+def crossings(time, value, level, rising=True):
+    """Times where a waveform crosses a level, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if rising:
+        k = np.nonzero((value[:-1] < 0.0) & (value[1:] >= 0.0))[0]
+    else:
+        k = np.nonzero((value[:-1] >= 0.0) & (value[1:] < 0.0))[0]
+    share = -value[k] / (value[k + 1] - value[k])
+    return time[k] + share * (time[k + 1] - time[k])
+
+
+def value_at(time, value, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"no sample at {when:.6g} s")
+    return float(np.interp(when, time, value))
+
+
+def average(time, value, start, end):
+    """Time average of a waveform from start to end, both inside the run."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"average from {start:.6g} to {end:.6g} s lies outside the run")
+    inside = (time > start) & (time < end)
+    t = np.concatenate([[start], time[inside], [end]])
+    v = np.concatenate([[np.interp(start, time, value)], np.asarray(value)[inside],
+                        [np.interp(end, time, value)]])
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2.0 / (end - start))
+
+
+class Window:
+    """One interval of constant stimulus after a calibration."""
+
+    def __init__(self, count, index, start, end, code, iin):
+        self.count, self.index = count, index
+        self.start, self.end = start, end
+        self.code, self.iin = code, iin
+
+    def read_span(self):
+        length = self.end - self.start
+        span = LONG_READ_S if length >= 2.5e-6 else SHORT_READ_S
+        if span + READ_GUARD_S >= length:
+            raise MeasureError(f"window {self.index} after calibration {self.count} lasts "
+                               f"{length * 1e6:.3g} us, too short to read")
+        return self.end - READ_GUARD_S - span, self.end - READ_GUARD_S
+
+
+def find_windows(wave):
+    """Windows from the count and window index that the bench records.
+
+    A window still open at the end of the run did not finish, which is an
+    error, as is a window whose code or input moves."""
+    time = wave["time"]
+    count = np.rint(wave["count"]).astype(int)
+    index = np.rint(wave["window"]).astype(int)
+    key = count * 1000 + index
+    edges = np.nonzero(np.diff(key) != 0)[0] + 1
+    starts = np.concatenate([[0], edges])
+    ends = np.concatenate([edges, [key.size]])
+    found = []
+    for first, last in zip(starts, ends):
+        if index[first] < 0:
+            continue
+        if last == key.size:
+            raise MeasureError(f"window {index[first]} after calibration {count[first]} "
+                               "is still open at the end of the run")
+        codes = wave["code"][first:last]
+        inputs = wave["iin"][first:last]
+        if np.ptp(codes) > 1e-3 or np.ptp(inputs) > 1e-9:
+            raise MeasureError(f"window {index[first]} after calibration {count[first]} "
+                               "has a moving code or input")
+        found.append(Window(int(count[first]), int(index[first]), float(time[first]),
+                            float(time[last]), float(np.rint(codes[0])), float(inputs[0])))
+    return found
+
+
+def cycles_from_release(wave, half, t_done):
+    """Rising clock edges from the last release of reset up to CAL_DONE.
+
+    Reset is released when the later of RST_N and BIAS_OK rises; the count
+    starts there even when the clock starts later."""
+    time = wave["time"]
+    releases = []
+    for name in ("rst_v", "ok_v"):
+        rises = crossings(time, wave[name], half)
+        rises = rises[rises < t_done]
+        if rises.size == 0:
+            raise MeasureError(f"{name} never rises before CAL_DONE at {t_done:.6g} s")
+        if value_at(time, wave[name], t_done) < half:
+            raise MeasureError(f"{name} is low when CAL_DONE rises at {t_done:.6g} s")
+        releases.append(rises[-1])
+    release = max(releases)
+    edges = crossings(time, wave["clk_v"], half)
+    return int(np.count_nonzero((edges > release) & (edges <= t_done)))
+
+
+def window_current(wave, window):
+    return average(wave["time"], wave["iout"], *window.read_span())
+
+
+def offset_127(wave, windows):
+    """Larger zero-input output at codes +127 and -127, in A."""
+    reads = {}
+    for window in windows:
+        if window.iin == 0.0 and abs(window.code) == CODES:
+            reads.setdefault(window.code, []).append(abs(window_current(wave, window)))
+    if set(reads) != {CODES, -CODES}:
+        raise MeasureError(f"calibration {windows[0].count} has no zero-input window at "
+                           "code +127 and at code -127")
+    return max(max(values) for values in reads.values())
+
+
+def quiescent(wave, window):
+    """Conveyor side nearest the start-up band and supply current, in uA."""
+    start, end = window.end - READ_GUARD_S - QUIESCENT_READ_S, window.end - READ_GUARD_S
+    time = wave["time"]
+    iq_n = abs(average(time, wave["iq_n"], start, end))
+    iq_p = sum(abs(average(time, wave[name], start, end)) for name in ("iq_p0", "iq_p1", "iq_p2"))
+    idd = abs(average(time, wave["idd"], start, end))
+    return worst_in_band(np.array([iq_n, iq_p]) * 1e6, 1.0, 4.0), idd * 1e6
+
+
+def weight_miss(wave, window, half_code=0.5):
+    """Whether a weight window's code at the ladders or its output is wrong.
+
+    The pins must carry the code over the whole read span, and the output
+    must lie within WEIGHT_TOLERANCE_LSB of IIN x code / 128."""
+    start, end = window.read_span()
+    time = wave["time"]
+    inside = (time >= start) & (time <= end)
+    pins = wave["pins"][inside]
+    if pins.size == 0:
+        raise MeasureError(f"no sample of the pins in weight window {window.index}")
+    wrong_pins = bool(np.any(np.abs(pins - window.code) > half_code))
+    error = abs(average(time, wave["iout"], start, end) - window.iin * window.code / 128.0)
+    return wrong_pins or error > WEIGHT_TOLERANCE_LSB * LSB_10UA_A
+
+
+def calibration_figures(wave, windows, t_done, half, points):
+    """Cycles, settle, offset and transfer error of one calibration."""
+    first = [window for window in windows if window.index == 0]
+    if len(first) != 1 or abs(first[0].start - t_done) > 0.1e-6:
+        raise MeasureError(f"calibration {windows[0].count} has no window starting at CAL_DONE")
+    settled = window_current(wave, first[0])
+    at_done = value_at(wave["time"], wave["iout"], t_done)
+    reads = [window_current(wave, window) for window in points]
+    return {
+        "cal_cycles": cycles_from_release(wave, half, t_done),
+        "settle_lsb": abs(at_done - settled) / (LSB_10UA_A),
+        "offset_127_ua": offset_127(wave, points) * 1e6,
+        "error_pct_fs": transfer_error_pct([w.iin for w in points], [w.code for w in points], reads),
+    }
+
+
+def write_windows(folder, wave, windows):
+    """Every window's reading, for the designer beside the figures."""
+    with open(os.path.join(folder, "cal_windows.txt"), "w") as handle:
+        handle.write("count index start_us end_us code iin_ua iout_ua ideal_ua\n")
+        for window in windows:
+            current = window_current(wave, window)
+            handle.write(f"{window.count} {window.index} {window.start * 1e6:.4f} {window.end * 1e6:.4f} "
+                         f"{window.code:.0f} {window.iin * 1e6:.3f} {current * 1e6:.5f} "
+                         f"{window.iin * window.code / 128.0 * 1e6:.5f}\n")
+
+
+def bench_cal(folder):
+    wave = read_table(os.path.join(folder, "cal_wave.txt"), WAVE_COLUMNS)
+    single = read_table(os.path.join(folder, "cal_mode.txt"), ["single"])["single"][0]
+    half = wave["vdd_v"][-1] / 2.0
+    dones = crossings(wave["time"], wave["done_v"], half)
+    windows = find_windows(wave)
+    write_windows(folder, wave, windows)
+
+    if single > 0.5:
+        if dones.size == 0:
+            raise MeasureError("CAL_DONE never rises")
+        raised = np.nonzero(wave["vdd_v"] >= RAISED_FRACTION * wave["vdd_v"][-1])[0]
+        first_raised = wave["time"][raised[0]]
+        emit("done_in_hold", 1.0 if dones[0] < first_raised else 0.0)
+        emit("offset_127_ua_hold", offset_127(wave, [w for w in windows if w.count == 1]) * 1e6)
+        return
+
+    if dones.size != len(SEGMENTS):
+        raise MeasureError(f"CAL_DONE rises {dones.size} times, expected {len(SEGMENTS)}")
+    for count, ((name, suffix), t_done) in enumerate(zip(SEGMENTS, dones), start=1):
+        own = [window for window in windows if window.count == count]
+        if not own:
+            raise MeasureError(f"no window after the {name} calibration")
+        points = [window for window in own if window.index < TEST_POINTS]
+        for figure, value in calibration_figures(wave, own, t_done, half, points).items():
+            emit(figure + suffix, value)
+        if suffix == "_tied":
+            emit("iq_ua_tied", quiescent(wave, own[0])[0])
+
+    base = [window for window in windows if window.count == len(SEGMENTS)]
+    iq_ua, idd_ua = quiescent(wave, base[0])
+    emit("iq_ua", iq_ua)
+    emit("idd_ua", idd_ua)
+    weights = [window for window in base if window.index >= TEST_POINTS]
+    if len(weights) != WEIGHT_WINDOWS:
+        raise MeasureError(f"{len(weights)} weight windows, expected {WEIGHT_WINDOWS}")
+    emit("weight_misses", float(sum(weight_miss(wave, window) for window in weights)))
 
 
 def bench_rout(folder):
