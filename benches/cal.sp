@@ -9,7 +9,7 @@
 * vdd_ramp: supply ramp time without a hold; one longer than 10 us runs a
 * single calibration, as a hold does
 .param vdd_hold=0 vdd_ramp=10u
-.param single={vdd_hold > 0 || vdd_ramp > 10.5u ? 1 : 0}
+.param single={vdd_ramp > 10.5u || vdd_hold > 0 ? 1 : 0}
 .param vdd_first={vdd_hold > 0 ? vdd_hold : vdd}
 .param t_ramp={vdd_hold > 0 ? 10u : vdd_ramp}
 .param t_hold_end={vdd_hold > 0 ? 50u : vdd_ramp + 40u}
