@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-.PHONY: all netlists rtl benches test main signoff clean rounding weight ramp_1ms
+.PHONY: all netlists rtl benches test main signoff clean rounding weight ramp_1ms ramp_record
 
 all: netlists rtl benches
 
@@ -82,8 +82,13 @@ main: all
 # recorded in doc/cal_ramp_1ms.md. The same call repeats the supply hold.
 RAMP_RUN := $(BUILD)/signoff/cal_ramp_1ms
 
+# signoff sim exits non-zero when a row misses, so the record step checks
+# for the figures themselves.
 ramp_1ms: all
-	signoff sim signoff/ampladd.toml cal --corner tt --samples 0 --at vdd_ramp=1e-3 --out $(RAMP_RUN)
+	-signoff sim signoff/ampladd.toml cal --corner tt --samples 0 --at vdd_ramp=1e-3 --out $(RAMP_RUN)
+	$(MAKE) ramp_record
+
+ramp_record:
 	@post=$$(ls $(RAMP_RUN)/spec/cal/tt_*vdd_ramp*/post.log | grep -v vdd_hold); \
 	test -n "$$post" && grep -q '^done_in_hold = ' $$post || { echo "ramp_1ms: no figures in $(RAMP_RUN)"; exit 1; }; \
 	{ printf '# Cal bench through a 1 ms supply ramp\n\n'; \
