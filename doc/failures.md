@@ -116,10 +116,16 @@ repeated on this commit. Those under "Whole core" name their runs.
   over the step from -127 to +64; at tt in the held-input run D5 stays high
   over the same step. ss_hot, ff_cold and the other tt runs are right. No
   row read error_pct_fs away from the tt base run before, so the loss did
-  not show. Cause: not found. It lies in the logic path (the pin bridges,
-  d_cosim with Icarus, or the combinational code mux in rtl/cal_fsm.sv).
-  Fix: none yet; the rows cal_function_corners and cal_held_input_function
-  now read it and stand in signoff/pending.
+  not show. Cause, in ngspice's d_cosim: an output that the logic produces
+  more than the model's delay (1 ns by default) before the end of a time
+  step is held back for a later step; when ngspice then backs that step up,
+  the held output is withdrawn on its side but counted as sent on the
+  Icarus side, and is never sent again. The logic itself computed every
+  code right (doc/attempts/cal_weight_changes.md). Fix: d_cosim's delay is
+  50 ns, above the bench's largest time step, so that path is never taken;
+  every logic output comes 49 ns later. The cal bench now changes the
+  weight in 32 windows after calibration and counts the windows whose code
+  or output is wrong (row cal_weight_changes): 0 at tt, ss_cold and ff_hot.
 - **The regulation loops gave no phase margin** (regloop bench, schematic,
   tt). Opened at the gate of their PMOS source, both loops' gain started at
   0 deg, fell to about -60 deg and rose to about +190 deg before it crossed
