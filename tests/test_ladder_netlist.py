@@ -56,6 +56,29 @@ def devices(lines, kind):
     return found
 
 
+ALLOWED_MODELS = {
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__cap_mim_m3_1",
+    "sky130_fd_pr__res_high_po",
+}
+
+
+def foreign_devices(cells, allowed):
+    """Cell, instance and model of every kit device whose model is outside the allowed set."""
+    found = []
+    for cell, lines in cells.items():
+        for words in lines:
+            if words[0][0] in "xX" and words[-1] in cells:
+                continue
+            models = [word for word in words[1:] if word.startswith("sky130_fd_pr__")]
+            if len(models) != 1:
+                raise NetlistError(f"no single device model on {words[0]} in {cell}")
+            if models[0] not in allowed:
+                found.append((cell, words[0], models[0]))
+    return found
+
+
 def read_cells():
     if not os.path.exists(NETLIST):
         pytest.fail(f"{NETLIST} is missing; run make netlists first")
@@ -78,9 +101,26 @@ def test_text_without_subckt_is_refused():
         subcircuits("* nothing here\n")
 
 
+def test_low_vt_device_is_found():
+    cells = subcircuits(".subckt x a b\n"
+                        "XM1 a b a a sky130_fd_pr__pfet_01v8 L=1 W=4\n"
+                        "XM2 b a b b sky130_fd_pr__pfet_01v8_lvt L=1 W=4\n.ends\n")
+    assert foreign_devices(cells, ALLOWED_MODELS) == [("x", "XM2", "sky130_fd_pr__pfet_01v8_lvt")]
+
+
+def test_line_without_model_is_refused():
+    cells = subcircuits(".subckt x a b\nXM1 a b a a nmos_typo L=1 W=4\n.ends\n")
+    with pytest.raises(NetlistError, match="XM1"):
+        foreign_devices(cells, ALLOWED_MODELS)
+
+
 # ---------------------------------------------------------------------------
 # Ladder
 # ---------------------------------------------------------------------------
+
+def test_only_the_specifications_devices_are_used():
+    assert foreign_devices(read_cells(), ALLOWED_MODELS) == []
+
 
 def test_every_ladder_device_is_the_same_unit():
     nfets = devices(read_cells()["m2m_ladder"], "sky130_fd_pr__nfet_01v8")
