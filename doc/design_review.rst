@@ -33,10 +33,10 @@ it. Rows marked "pending" are listed in ``signoff/pending`` until they run.
        The replica sits in ladder_pair beside the ladders, so that it can be matched in the
        drawn core.
      - xfer at +-20 uA and +-127 (row function_corners); ladder bench (benches/ladder.sp) at
-       every corner: ladder_input_headroom, V(L) at 24 uA, 0.469 V worst (ff_cold, limit
-       0.45); ladder_d_offset, INL change with D 20 mV off S, 0.106 to 0.157 LSB against the
-       plan's 0.05 (pending); ladder_dnl and ladder_inl, 1.83 and 1.24 LSB worst (ff_hot,
-       pending). Ladder bench, schematic
+       every corner with the stacked-leg ladder of row 25: ladder_input_headroom, V(L) at
+       24 uA, 0.460 V worst (ff_hot, limit 0.45); ladder_d_offset, INL change with D 20 mV
+       off S, 0.020 to 0.054 LSB against the plan's 0.05 (ff_hot missed, pending);
+       ladder_dnl and ladder_inl 0.50 and 0.34 LSB worst (ff_hot). Ladder bench, schematic
    * - 2
      - NMOS summing inputs at 0.5 V leave no room for the sunk output copy's cascode at
        VOUT = 0.5 V, ss_cold, code -127, +20 uA.
@@ -266,3 +266,189 @@ the input resistance (156 ohm at most, at +3.6 uA) or in the headroom at
 ss_cold (68 mV or more in the GN to GP path). Not read: the extracted
 layout, the real bias generator and loads, calibration mode, the sf and fs
 corners, noise, and reversal and start-up with mismatch.
+
+4 Review of the first landing
+=============================
+
+The first landing was reviewed by reading its netlists, benches and logic,
+running the whole sign-off once and the cal bench at tt, and looking at the
+cal waveforms. Each finding below has its fix at the cause where one was
+found, and the test or run that covers it. Figures are from the schematic;
+"CI" names the CI run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 24
+     - Weight changes after calibration were lost: at tt with -20 uA held, the step from -127
+       to +64 left D5 high (24.7 % FS); at ss_cold the sign stayed (127.6 % FS).
+     - serious
+     - Found in ngspice's d_cosim, not in the logic: an output held back for a later step was
+       withdrawn when ngspice backed that step up, and never sent again. d_cosim's delay is
+       now 50 ns, above the bench's largest step, so every logic output comes 49 ns later
+       (doc/attempts/cal_weight_changes.md).
+     - cal row cal_weight_changes, 32 weight windows after calibration at every corner,
+       0 misses at tt, ss_cold, ff_cold and ff_hot (cal bench); error_pct_fs read in every
+       chained segment (rows cal_*_function)
+   * - 25
+     - DNL 0.99 LSB at tt without mismatch and up to 2.35 LSB with it; the ladder unit
+       (W32/L2, about 0.84 % sigma) was too small for the plan's 0.4 LSB at 3 sigma.
+     - serious
+     - Cause, found on the ladder alone with ideal V_G, S and D: in the kit's model a
+       saturated unit does not carry the current that the same unit in its linear region
+       predicts (0.92 to 1.17 times over the legs' currents), so the 1:2 division fails at
+       the carries. Each leg is now three units on V_G and one switch unit, each series
+       element two units, every device one unit W48/L3 nf=4 (144 um2); V_G is driven by a
+       folded regulator of nfet_01v8 and pfet_01v8. The change was read by one reviewer
+       (rows 34 to 39). Budget on the ladder alone (24 seeds, tt): 0.28 mV threshold sigma
+       a unit, 0.13 LSB sigma at the 63 to 64 carry (0.39 LSB at 3 sigma).
+     - ladder bench at every corner: ladder_dnl 0.24 to 0.50 LSB, ladder_inl 0.18 to 0.34,
+       ladder_vg_settle 0.18 to 0.29 us; dc rows dnl and inl with 8 seeds at every corner in
+       CI; dc bench at tt nominal on the whole core: DNL 0.24, INL 0.28 LSB
+   * - 26
+     - The dc bench built most codes from bit weights, which differ from simulated codes by up
+       to 1.58 LSB under mismatch.
+     - serious
+     - Every magnitude code of both signs is simulated at zero input and at +10 uA, in
+       nodeset-started sweeps that run from point to point (doc/failures.md). The built curve
+       and the row dc_superposition are removed.
+     - dc rows inl, dnl, monotonic, offset_127, offset_all_codes at every corner and seed (CI)
+   * - 27
+     - Every whole-core op needs gmin stepping and a code step fails Newton.
+     - serious
+     - Not reached after three recorded attempts (doc/attempts/newton_fallbacks-1 to -3):
+       single blocks and a seven-transistor OTA and pass-device loop of the kit's devices
+       fail plain Newton from a cold start in the same way, and floors or parked nodes do not
+       fix the whole core. The benches that sweep start from a nodeset instead.
+     - newton bench at every corner: newton_fallbacks 2 and newton_iterations 1936 to 3873
+       (pending)
+   * - 28
+     - The output still moved by 0.5 to 0.9 LSB between 1 and 2 us after a weight change.
+     - serious
+     - With the first ladder the settle bench read 0.62 LSB at 2 us (tt), the tail coming from
+       V_G's recovery. With the stacked-leg ladder the ladder that carries only the quiescent
+       half (2.6 uA) moves its input node by about 0.3 V after a sign change and settles
+       over tens of microseconds, so the output is 5 to 9 LSB off at 2 us. Not fixed yet: the
+       ladder needs a common floor current at both inputs (it cancels in the subtraction)
+       with V_G set for the larger current, or smaller stacked units.
+     - settle bench at every corner: settle_code 6.9 to 8.9 LSB and settle_input 5.1 to 6.1 LSB
+       at tt, ss_cold and ff_hot (pending); the same with gear integration
+   * - 29
+     - The regulation loops had no phase margin; startup printed nothing; a note claimed gear.
+     - serious, minor
+     - Done in the previous landing: loops opened at reg_amp's FB pin, quiescent current read
+       from the transient, the note corrected. Gear is now the integration method of every
+       bench, since trapezoidal integration rang in the stacked-leg ladder's currents.
+     - regloop, cal (startup) rows at every corner
+   * - 30
+     - HP's copy of the push-pull current has about 8.7 % sigma; no row ran the transfer with
+       mismatch.
+     - serious
+     - A redesign of the conveyor's copies and class-AB control was made outside this landing
+       and has not been reviewed yet, so it is not merged.
+     - pending (halves_mismatch); the xfer row with 8 seeds comes with the conveyor change
+   * - 31
+     - Calibration ran below the supply range: CAL_DONE rose during a 1.40 V hold at tt and
+       ss_cold, and at 1.20 V at ff_hot.
+     - serious
+     - A supply detector in bias_gen feeds BIAS_OK: a dense PMOS diode and a 150 kohm resistor
+       set a current that must exceed a 1 uA copy of IREF, with a switched half copy for
+       hysteresis. BIAS_OK low resets the logic, which calibrates again when it returns.
+     - supply bench at every corner: supply_release 1.46 to 1.59 V, supply_drop_margin 0.19
+       to 0.33 V over the core's own hold limit; cal rows cal_low_supply_hold (CAL_DONE low
+       during a 40 us hold at 1.40 V) and cal_low_supply_offset at tt, ss_cold and ff_hot;
+       ``make ramp_1ms`` recorded in doc/cal_ramp_1ms.md
+   * - 32
+     - The tied-reset run counted 37 cycles for 33.
+     - minor
+     - Cycles are counted from the later release of RST_N and BIAS_OK, and every window is
+       timed from CAL_DONE.
+     - cal rows cal_tied_cycles and cal_*_cycles, 33 at every corner run
+   * - 33
+     - CI had no room: 206 CPU-minutes against 150.
+     - serious
+     - The cal variants of a corner share one transient (five chained calibrations), but
+       every corner now runs them, and the dc bench simulates every code, so the run grew;
+       see the README for the measured minutes. Not met.
+     - pending (ci_budget)
+
+5 Review of the stacked-leg ladder
+==================================
+
+The stacked-leg ladder (row 25) was read by one reviewer who had only the
+specification, the plan and the change, at its first commit, whose V_G
+regulator still used low-threshold PMOS devices. The reviewer simulated the
+ladder with bias_gen, S and D held at V_S and ideal half sinks, and with the
+kit's mismatch (seeds 1 to 5 at ff_hot, 1 to 3 at tt). The regulator that
+replaced the low-threshold one was not part of the reading. Figures marked
+"review" come from those runs; the others name their bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 34
+     - With the halves unequal, as at +10 uA input (12 uA into one ladder, 2 uA into the
+       other), each ladder's division error depends on its current and the two add at the
+       63 to 64 carry. Review, nominal: DNL 0.77 (tt), 0.96 (ss_hot), 0.83 (ff_hot); with
+       mismatch up to 1.08 LSB at ff_hot. The ladder bench feeds both ladders 10 uA.
+     - serious
+     - The dc bench on the whole core, with the currents the conveyor delivers, reads DNL
+       0.24 LSB at tt nominal. A common floor current at both ladder inputs, which would
+       also speed up the lightly loaded ladder (row 28), is the fix in view; not done.
+     - dc rows dnl and inl with 8 seeds at every corner (CI); a ladder bench case with the
+       halves' own currents is not added yet
+   * - 35
+     - Trapezoidal integration misreads the ladder currents after a code change: at ff_hot,
+       63 to 64, the output sits 3.7 to 5.9 LSB low for 20 us while gear gives the DC value
+       within 2.4 nA after 0.5 us (review). Node voltages agree within 0.5 mV.
+     - serious
+     - Every bench integrates with gear ([spice] options).
+     - settle and cal benches at every corner (CI)
+   * - 36
+     - The first V_G regulator used ten pfet_01v8_lvt devices; the specification allows only
+       nfet_01v8 and pfet_01v8.
+     - serious
+     - The regulator was redesigned with a folded NMOS pair on the two allowed devices, every
+       device 0.15 V or more above saturation at every corner.
+     - tests/test_ladder_netlist.py fails on any other device model; ladder bench
+       ladder_vg_settle at every corner
+   * - 37
+     - ladder_pair drew 78 uA at tt with the first regulator, about 162 uA for the IP against
+       the plan's 130 uA (review).
+     - minor
+     - The new regulator draws 30 uA in all for ladder_pair at tt (ladder bench op).
+     - cal rows supply_current and cal_supply_corners (CI)
+   * - 38
+     - ladder_d_offset is missed at ff_hot (0.053 LSB): the bit-0 switch has 94 mV of drain
+       voltage at 125 C with V_S at 0.84 V.
+     - minor
+     - More V_S - V(L) at the fast hot corner; V_S comes from bias_gen. Not done.
+     - ladder bench ladder_d_offset (pending)
+   * - 39
+     - After a full-scale code step at ff_hot V_G dips 100 mV and V(L_A) at 12 uA falls to
+       0.436 V for about 0.3 us, below the plan's 0.45 V; VOFF jumps 386 mV (review, first
+       regulator).
+     - minor
+     - The new regulator recovers V_G within 1 mV in 0.18 to 0.29 us; the dip with the real
+       half copies at 24 uA is not checked yet.
+     - ladder bench ladder_vg_settle; a transient with the conveyor's halves at 24 uA is
+       not added yet
+
+The reviewer found no fault in the headroom at ss_cold (every ladder switch
+and regulator device saturated with 50 mV or more to spare), in the 63 to
+64 carry under mismatch with equal halves (0.32 LSB at 3 sigma at ff_hot),
+in the start-up of V_G from a 20 us ramp, or in the off switches' leakage.
+Not read or run: the new regulator, the conveyor, mismatch at ss_hot,
+ss_cold and ff_cold, negative inputs, and the whole-core benches.
