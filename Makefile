@@ -10,14 +10,9 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-.PHONY: all netlists rtl benches test main signoff clean rounding weight ramp_1ms ramp_record schematics
+.PHONY: all netlists rtl benches test main signoff clean rounding weight ramp_1ms ramp_record
 
 all: netlists rtl benches
-
-# Ladder schematics, written by their scripts
-schematics:
-	python3 -m scripts.schematics.m2m_ladder xschem/m2m_ladder.sch
-	python3 -m scripts.schematics.ladder_pair xschem/ladder_pair.sch
 
 # Leaf netlists
 netlists: $(NETLISTS)

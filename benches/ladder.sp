@@ -1,4 +1,4 @@
-* ladder: ladder input headroom, linearity and V_G recovery with the summing nodes held at V_S
+* ladder: ladder input headroom and linearity with the summing nodes held at V_S
 * ---------------------------------------------------------------------------
 * ladder.sp   Ladder pair fed by ideal half sinks
 * ---------------------------------------------------------------------------
@@ -123,51 +123,6 @@ if $lin_ok = 1
   echo "dnl_lsb = $&dnl"
   echo "inl_lsb = $&inl"
   echo "inl_shift_lsb = $&shift"
-end
-
-* ---------------------------------------------------------------------------
-* V_G recovery after full-scale code steps, 10 uA a ladder
-* ---------------------------------------------------------------------------
-* The switch gates draw their charge from VG when the code steps from 0 to
-* 127 at 1 us and back at 3 us. The figure is the later of the two times
-* at which VG last lies more than 1 mV from its value before the next step.
-alterparam sign_bit = 0
-reset
-alter vhalf dc = 10u
-alter vcode pwl = [ 0 0 1u 0 1.001u 127 3u 127 3.001u 0 ]
-save v(xladder.vg)
-option method=gear
-tran 2n 5u 0 5n
-
-set vg_ok = 0
-if vecmax(time) > 4.999e-6
-  set vg_ok = 1
-else
-  echo "error: recovery run stopped early"
-end
-
-if $vg_ok = 1
-  let vg = v(xladder.vg)
-  let settle = 0
-  foreach start 1.001e-6 3.001e-6
-    let stop = $start + 1.999e-6
-    let rest = (time ge stop - 0.3e-6) * (time le stop)
-    let final = mean(vg * rest) / mean(rest)
-    let window = (time gt $start) * (time le stop)
-    let dip = final - vecmin(vg * window + 10 * (1 - window))
-    if dip < 0.01
-      echo "error: no VG dip after the step at $start s"
-      set vg_ok = 0
-    end
-    let late = vecmax(window * (abs(vg - final) gt 1e-3) * (time - $start))
-    if late > settle
-      let settle = late
-    end
-  end
-  let settle_us = settle * 1e6
-  if $vg_ok = 1
-    echo "vg_settle_us = $&settle_us"
-  end
 end
 .endc
 .end

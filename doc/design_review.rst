@@ -33,10 +33,10 @@ it. Rows marked "pending" are listed in ``signoff/pending`` until they run.
        The replica sits in ladder_pair beside the ladders, so that it can be matched in the
        drawn core.
      - xfer at +-20 uA and +-127 (row function_corners); ladder bench (benches/ladder.sp) at
-       every corner with the stacked-leg ladder of row 25: ladder_input_headroom, V(L) at
-       24 uA, 0.460 V worst (ff_hot, limit 0.45); ladder_d_offset, INL change with D 20 mV
-       off S, 0.020 to 0.054 LSB against the plan's 0.05 (ff_hot missed, pending);
-       ladder_dnl and ladder_inl 0.50 and 0.34 LSB worst (ff_hot). Ladder bench, schematic
+       every corner: ladder_input_headroom, V(L) at 24 uA, 0.469 V worst (ff_cold, limit
+       0.45); ladder_d_offset, INL change with D 20 mV off S, 0.106 to 0.157 LSB against the
+       plan's 0.05 (pending); ladder_dnl and ladder_inl, 1.83 and 1.24 LSB worst (ff_hot,
+       pending; cause in row 25). Ladder bench, schematic
    * - 2
      - NMOS summing inputs at 0.5 V leave no room for the sunk output copy's cascode at
        VOUT = 0.5 V, ss_cold, code -127, +20 uA.
@@ -303,14 +303,17 @@ found, and the test or run that covers it. Figures are from the schematic;
      - Cause, found on the ladder alone with ideal V_G, S and D: in the kit's model a
        saturated unit does not carry the current that the same unit in its linear region
        predicts (0.92 to 1.17 times over the legs' currents), so the 1:2 division fails at
-       the carries. Each leg is now three units on V_G and one switch unit, each series
-       element two units, every device one unit W48/L3 nf=4 (144 um2); V_G is driven by a
-       folded regulator of nfet_01v8 and pfet_01v8. The change was read by one reviewer
-       (rows 34 to 39). Budget on the ladder alone (24 seeds, tt): 0.28 mV threshold sigma
-       a unit, 0.13 LSB sigma at the 63 to 64 carry (0.39 LSB at 3 sigma).
-     - ladder bench at every corner: ladder_dnl 0.24 to 0.50 LSB, ladder_inl 0.18 to 0.34,
-       ladder_vg_settle 0.18 to 0.29 us; dc rows dnl and inl with 8 seeds at every corner in
-       CI; dc bench at tt nominal on the whole core: DNL 0.24, INL 0.28 LSB
+       the carries. A ladder with stacked legs was built and reviewed (rows 34 to 39): three
+       units on V_G and one switch unit a leg, every device W48/L3 nf=4 (144 um2, 0.13 LSB
+       sigma at the 63 to 64 carry), V_G from a folded regulator. It meets DNL on the ladder
+       (0.24 to 0.50 LSB) and in the whole core at tt (0.24 LSB), but its gate load at the
+       quiescent half current slowed the whole circuit: bandwidth at code 127 fell from 12 to
+       0.8 MHz (tt; 0.67 MHz at ss_hot), code 1 to 59 kHz, the settle bench read 8.9 LSB at
+       2 us, and the locked row function_typical read 1.93 % FS at tt with 9 of 32 weight
+       windows wrong (cal bench). So the first ladder stays in the design; the stacked
+       ladder needs a common floor current at both ladder inputs or smaller units first.
+     - dc rows dnl, inl, monotonic with 8 seeds at every corner (pending); ladder bench
+       ladder_dnl, ladder_inl (pending)
    * - 26
      - The dc bench built most codes from bit weights, which differ from simulated codes by up
        to 1.58 LSB under mismatch.
@@ -331,20 +334,16 @@ found, and the test or run that covers it. Figures are from the schematic;
    * - 28
      - The output still moved by 0.5 to 0.9 LSB between 1 and 2 us after a weight change.
      - serious
-     - With the first ladder the settle bench read 0.62 LSB at 2 us (tt), the tail coming from
-       V_G's recovery. With the stacked-leg ladder the ladder that carries only the quiescent
-       half (2.6 uA) moves its input node by about 0.3 V after a sign change and settles
-       over tens of microseconds, so the output is 5 to 9 LSB off at 2 us. Not fixed yet: the
-       ladder needs a common floor current at both inputs (it cancels in the subtraction)
-       with V_G set for the larger current, or smaller stacked units.
-     - settle bench at every corner: settle_code 6.9 to 8.9 LSB and settle_input 5.1 to 6.1 LSB
-       at tt, ss_cold and ff_hot (pending); the same with gear integration
+     - The settle bench reads the output 2 us after full-scale weight changes and input steps
+       against a 30 us hold. With the ladder in the design the tail after a sign change is
+       about 0.6 LSB at 2 us and decays over some 10 us with V_G's recovery (tt); it stays
+       inside 1 LSB, so no change was made.
+     - settle bench at every corner: settle_code and settle_input (CI)
    * - 29
      - The regulation loops had no phase margin; startup printed nothing; a note claimed gear.
      - serious, minor
      - Done in the previous landing: loops opened at reg_amp's FB pin, quiescent current read
-       from the transient, the note corrected. Gear is now the integration method of every
-       bench, since trapezoidal integration rang in the stacked-leg ladder's currents.
+       from the transient, the note corrected.
      - regloop, cal (startup) rows at every corner
    * - 30
      - HP's copy of the push-pull current has about 8.7 % sigma; no row ran the transfer with
@@ -381,7 +380,8 @@ found, and the test or run that covers it. Figures are from the schematic;
 5 Review of the stacked-leg ladder
 ==================================
 
-The stacked-leg ladder (row 25) was read by one reviewer who had only the
+The stacked-leg ladder (row 25), which is not in the design yet, was read by
+one reviewer who had only the
 specification, the plan and the change, at its first commit, whose V_G
 regulator still used low-threshold PMOS devices. The reviewer simulated the
 ladder with bias_gen, S and D held at V_S and ideal half sinks, and with the
@@ -404,38 +404,39 @@ replaced the low-threshold one was not part of the reading. Figures marked
        63 to 64 carry. Review, nominal: DNL 0.77 (tt), 0.96 (ss_hot), 0.83 (ff_hot); with
        mismatch up to 1.08 LSB at ff_hot. The ladder bench feeds both ladders 10 uA.
      - serious
-     - The dc bench on the whole core, with the currents the conveyor delivers, reads DNL
-       0.24 LSB at tt nominal. A common floor current at both ladder inputs, which would
-       also speed up the lightly loaded ladder (row 28), is the fix in view; not done.
-     - dc rows dnl and inl with 8 seeds at every corner (CI); a ladder bench case with the
-       halves' own currents is not added yet
+     - The dc bench on the whole core, with the currents the conveyor delivers, read DNL
+       0.24 LSB at tt nominal with the stacked ladder. A common floor current at both
+       ladder inputs, which would also speed up the lightly loaded ladder (row 25), is the
+       fix in view; not done.
+     - a ladder bench case with the halves' own currents is not added yet
    * - 35
      - Trapezoidal integration misreads the ladder currents after a code change: at ff_hot,
        63 to 64, the output sits 3.7 to 5.9 LSB low for 20 us while gear gives the DC value
        within 2.4 nA after 0.5 us (review). Node voltages agree within 0.5 mV.
      - serious
-     - Every bench integrates with gear ([spice] options).
-     - settle and cal benches at every corner (CI)
+     - For the stacked ladder, every transient bench must integrate with gear. On the
+       settle bench the stacked ladder gave the same figures both ways; the first ladder
+       was run with the default method only.
+     - to be set with the stacked ladder
    * - 36
      - The first V_G regulator used ten pfet_01v8_lvt devices; the specification allows only
        nfet_01v8 and pfet_01v8.
      - serious
      - The regulator was redesigned with a folded NMOS pair on the two allowed devices, every
        device 0.15 V or more above saturation at every corner.
-     - tests/test_ladder_netlist.py fails on any other device model; ladder bench
-       ladder_vg_settle at every corner
+     - on the stacked ladder's branch, a netlist test fails on any other device model
    * - 37
      - ladder_pair drew 78 uA at tt with the first regulator, about 162 uA for the IP against
        the plan's 130 uA (review).
      - minor
      - The new regulator draws 30 uA in all for ladder_pair at tt (ladder bench op).
-     - cal rows supply_current and cal_supply_corners (CI)
+     - cal row supply_current with the stacked ladder, not run yet
    * - 38
      - ladder_d_offset is missed at ff_hot (0.053 LSB): the bit-0 switch has 94 mV of drain
        voltage at 125 C with V_S at 0.84 V.
      - minor
      - More V_S - V(L) at the fast hot corner; V_S comes from bias_gen. Not done.
-     - ladder bench ladder_d_offset (pending)
+     - ladder bench ladder_d_offset (pending with the first ladder too)
    * - 39
      - After a full-scale code step at ff_hot V_G dips 100 mV and V(L_A) at 12 uA falls to
        0.436 V for about 0.3 us, below the plan's 0.45 V; VOFF jumps 386 mV (review, first
@@ -443,12 +444,13 @@ replaced the low-threshold one was not part of the reading. Figures marked
      - minor
      - The new regulator recovers V_G within 1 mV in 0.18 to 0.29 us; the dip with the real
        half copies at 24 uA is not checked yet.
-     - ladder bench ladder_vg_settle; a transient with the conveyor's halves at 24 uA is
-       not added yet
+     - a transient with the conveyor's halves at 24 uA is not added yet
 
 The reviewer found no fault in the headroom at ss_cold (every ladder switch
 and regulator device saturated with 50 mV or more to spare), in the 63 to
 64 carry under mismatch with equal halves (0.32 LSB at 3 sigma at ff_hot),
 in the start-up of V_G from a 20 us ramp, or in the off switches' leakage.
 Not read or run: the new regulator, the conveyor, mismatch at ss_hot,
-ss_cold and ff_cold, negative inputs, and the whole-core benches.
+ss_cold and ff_cold, negative inputs, and the whole-core benches. The
+whole-core figures in row 25 come from the dc, bw, settle and cal benches
+run on the stacked ladder after the review (tt, and ss_hot for bandwidth).

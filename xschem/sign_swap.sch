@@ -475,13 +475,9 @@ C {devices/lab_pin.sym} 1220 1230 0 0 {name=l104 sig_type=std_logic lab=RC}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l105 sig_type=std_logic lab=VSS}
 T {replica, W set so that HN sits at VCM
 near 7 uA, the middle of 2 to 24 uA} 1260 1220 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=CV0 model=cap_mim_m3_1 W=28 L=28.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=CV model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1170 0 0 {name=l106 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1500 1230 0 0 {name=l107 sig_type=std_logic lab=VSS}
-T {VCAS hold, half of 3 pF} 1540 1200 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1200 0 0 {name=CV1 model=cap_mim_m3_1 W=28 L=28.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1170 0 0 {name=l108 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 1800 1230 0 0 {name=l109 sig_type=std_logic lab=VSS}
-T {VCAS hold, half of 3 pF} 1840 1200 0 0 0.18 0.18 {}
+T {VCAS hold, 3 pF} 1540 1200 0 0 0.18 0.18 {}
 T {Replica loop holds RC at VCM through a gate-only VCM input.
 The pair sees RC on the output side, so a rise in RC pulls VCAS down.} 0 1400 0 0 0.25 0.25 {}
