@@ -107,7 +107,19 @@ repeated on this commit. Those under "Whole core" name their runs.
   (dc bench, tt, schematic, whole core). The committed ladder bench gives
   1.00 LSB at tt on the ladder alone, with the steps 31 to 32 and 95 to 96
   at -0.002 LSB, so most of the error is in the ladder itself and not in
-  the conveyor that drives it. Cause: not yet found; still open.
+  the conveyor that drives it. Cause, found on a copy of the ladder with
+  ideal V_G, S and D, which gives the bench's DNL exactly at all five
+  corners: in the kit's model a saturated unit (the legs' S/D ends) carries
+  0.92 to 1.17 times the current that the same unit predicts in its linear
+  region (the series devices), across the 64:1 range of leg currents, and
+  more so hot, so the 1:2 division fails at the carries; longer L made it
+  worse. A ladder whose legs are three units on V_G and one switch unit
+  (so that the saturated part is a quarter of a leg) met ladder_dnl at
+  0.24 to 0.50 LSB, and the whole core's DNL at tt fell to 0.24 LSB. Its
+  larger gate load at the quiescent half current made the whole circuit
+  slow (bandwidth at code 127 0.8 MHz at tt, 9 of 32 weight windows wrong,
+  function_typical 1.93 % FS), so it is kept off the design until both
+  ladders carry a floor current (design review, row 25). Still open.
 - **Weight changes after calibration are lost at some corners** (cal bench,
   schematic; CI run of commit e365310 and signoff sim --corner
   ss_cold,ff_hot). error_pct_fs reads 127.6 % FS at ss_cold and 24.6 % FS
