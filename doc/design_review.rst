@@ -349,8 +349,13 @@ found, and the test or run that covers it. Figures are from the schematic;
      - HP's copy of the push-pull current has about 8.7 % sigma; no row ran the transfer with
        mismatch.
      - serious
-     - A redesign of the conveyor's copies and class-AB control was made outside this landing
-       and has not been reviewed yet, so it is not merged.
+     - A redesign of the conveyor was built: HP copied on GP by copies of the push-pull PMOS
+       units into one NMOS mirror, both copies drain-matched to the ladder load by replicas
+       of the steering cascode, and a floor current on the PMOS side of the class-AB
+       control. On its own benches it meets halves_gain (0.15 to 0.30 % FS) and the hand-over
+       margin (61.5 deg worst), but HP's sigma is still 3.5 % a half against 0.3 %, the
+       transfer with 8 seeds reads up to 5.4 % FS at ss_cold, and the change has not been
+       reviewed, so it is not in the design yet.
      - pending (halves_mismatch); the xfer row with 8 seeds comes with the conveyor change
    * - 31
      - Calibration ran below the supply range: CAL_DONE rose during a 1.40 V hold at tt and
