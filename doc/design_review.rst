@@ -293,9 +293,9 @@ found, and the test or run that covers it. Figures are from the schematic;
        withdrawn when ngspice backed that step up, and never sent again. d_cosim's delay is
        now 50 ns, above the bench's largest step, so every logic output comes 49 ns later
        (doc/attempts/cal_weight_changes.md).
-     - cal row cal_weight_changes, 32 weight windows after calibration at every corner,
-       0 misses at tt, ss_cold, ff_cold and ff_hot (cal bench); error_pct_fs read in every
-       chained segment (rows cal_*_function)
+     - cal row cal_weight_changes, 32 weight windows after calibration, 0 misses at all five
+       corners (cal bench, CI run of commit 57dd0e1); error_pct_fs read in every chained
+       segment (rows cal_*_function, 1.52 % FS worst, ff_hot, +20 uA held)
    * - 25
      - DNL 0.99 LSB at tt without mismatch and up to 2.35 LSB with it; the ladder unit
        (W32/L2, about 0.84 % sigma) was too small for the plan's 0.4 LSB at 3 sigma.
@@ -321,7 +321,9 @@ found, and the test or run that covers it. Figures are from the schematic;
      - Every magnitude code of both signs is simulated at zero input and at +10 uA, in
        nodeset-started sweeps that run from point to point (doc/failures.md). The built curve
        and the row dc_superposition are removed.
-     - dc rows inl, dnl, monotonic, offset_127, offset_all_codes at every corner and seed (CI)
+     - dc rows at every corner and seed, CI run of commit 57dd0e1: offset_127 0.054 uA,
+       offset_all_codes 0.082 uA (met); inl 1.58, dnl 1.95, monotonic -0.95 LSB (pending,
+       row 25)
    * - 27
      - Every whole-core op needs gmin stepping and a code step fails Newton.
      - serious
@@ -338,7 +340,8 @@ found, and the test or run that covers it. Figures are from the schematic;
        against a 30 us hold. With the ladder in the design the tail after a sign change is
        about 0.6 LSB at 2 us and decays over some 10 us with V_G's recovery (tt); it stays
        inside 1 LSB, so no change was made.
-     - settle bench at every corner: settle_code and settle_input (CI)
+     - settle bench at every corner, CI run of commit 57dd0e1: settle_code 0.17 to 0.62 LSB,
+       settle_input 0.19 to 0.61 LSB
    * - 29
      - The regulation loops had no phase margin; startup printed nothing; a note claimed gear.
      - serious, minor
@@ -378,8 +381,9 @@ found, and the test or run that covers it. Figures are from the schematic;
      - CI had no room: 206 CPU-minutes against 150.
      - serious
      - The cal variants of a corner share one transient (five chained calibrations), but
-       every corner now runs them, and the dc bench simulates every code, so the run grew;
-       see the README for the measured minutes. Not met.
+       every corner now runs them, and the dc bench simulates every code, so the run grew to
+       252.6 CPU-minutes (CI run of commit 57dd0e1: dc 145, cal 58, xfer 18, rout 12). Not
+       met.
      - pending (ci_budget)
 
 5 Review of the stacked-leg ladder

@@ -28,13 +28,12 @@ ngspice decks in `benches/`, and their figures come from `scripts/measure.py`.
 
 All figures are from schematic simulations (no block is drawn yet), one
 ngspice thread a run. "CI" is the whole `signoff run signoff/ampladd.toml`
-of `.ci/run` on a clean clone of commit c91e253 (five corners, and the 8
-mismatch seeds where a row asks for them; verdict SIGNOFF OPEN, 32 of 49
+of `.ci/run` on a clean clone of commit 57dd0e1 (five corners, and the 8
+mismatch seeds where a row asks for them; verdict SIGNOFF OPEN, 50 of 66
 items passed, every failed row on the pending list, the lock compared and
-passed, the planted fault caught). "tt" is `signoff sim
-signoff/ampladd.toml BENCH --corner tt --samples 0` on the same circuits,
-except for conveyor_handover_margin, whose tt figure is the CI run's own tt
-run.
+passed, the planted fault caught). "tt" is the CI run's own tt run; the dc
+bench runs only with seeds in CI, so its tt column comes from `signoff sim
+signoff/ampladd.toml dc --corner tt --samples 0` on the same circuits.
 Run folders are under build/signoff (not committed).
 
 The rows of the specification are listed first.
@@ -45,46 +44,47 @@ The rows of the specification are listed first.
 | function_corners         | 1.11 % FS    | 1.57 % FS (ff_hot, 0.5 V)        | <= 2.0    | xfer    | met     |
 | cal_cycles               | 33 cycles    | 33 at all five                   | <= 40     | cal     | met     |
 | startup                  | 2.62 uA      | 2.44 to 2.78 uA                  | 1 to 4    | cal     | met     |
-| supply_current           | 102 uA       | tt only (by the row)             | <= 200    | cal     | met     |
-| inl                      | 0.71 LSB     | 1.83 LSB (ff_hot, seed 2)        | <= 1.0    | dc      | missed  |
-| dnl                      | 0.99 LSB     | 2.35 LSB (ff_hot, seed 2)        | <= 0.8    | dc      | missed  |
-| monotonic                | 0.0076 LSB   | -1.36 LSB (ff_hot, seed 2)       | >= 0.2    | dc      | missed  |
-| offset_127               | 0.047 uA     | 0.056 uA (tt, seed 1)            | <= 0.12   | dc      | met     |
-| offset_all_codes         | 0.047 uA     | 0.100 uA (ff_cold, seed 8)       | <= 0.25   | dc      | met on built codes, not trusted under mismatch |
+| supply_current           | 104.7 uA     | tt only (by the row)             | <= 200    | cal     | met     |
+| inl                      | 0.72 LSB     | 1.58 LSB (ff_hot, seed 8)        | <= 1.0    | dc      | missed  |
+| dnl                      | 0.99 LSB     | 1.95 LSB (ff_hot, seed 5)        | <= 0.8    | dc      | missed  |
+| monotonic                | 0.0105 LSB   | -0.95 LSB (ff_hot, seed 5)       | >= 0.2    | dc      | missed  |
+| offset_127               | 0.047 uA     | 0.054 uA (ss_cold, seed 4)       | <= 0.12   | dc      | met     |
+| offset_all_codes         | 0.047 uA     | 0.082 uA (ff_cold, seed 4)       | <= 0.25   | dc      | met     |
 | input_resistance         | 17.1 ohm     | 25.0 ohm (ff_hot)                | <= 200    | rin     | met     |
 | output_resistance        | 3.40 Mohm    | 2.63 Mohm (ss_cold)              | >= 0.5    | rout    | met     |
 | bandwidth                | 12.0 MHz     | 9.38 MHz (ss_hot)                | >= 0.5    | bw      | met     |
 | conveyor_phase_margin    | 86.3 deg     | 80.8 deg (ff_hot, -20 uA)        | >= 55     | loop    | met     |
 | regulation_phase_margin  | 77.3 deg     | 64.6 deg (ff_hot)                | >= 45     | regloop | met     |
 | output_noise (stretch)   | 6.26 nA      | 6.96 nA (ff_cold)                | <= 5      | noise   | missed  |
-| offset_before_trim (stretch) | 0.056 uA | 0.79 uA (seeds, printed)         | none      | dc      | printed |
+| offset_before_trim (stretch) | 0.056 uA | 0.91 uA (seeds, printed)         | none      | dc      | printed |
 
-The project's own rows follow. They cover the design review's findings and
-every figure that a bench prints.
+The model, the logic bench, the reset test and the flow (model_inl_match,
+thd, logic_*) are not built yet. The project's own rows read every other
+figure that a bench prints.
 
 | row                      | tt (nominal) | CI: worst                        | limit     | bench   | status  |
 |--------------------------|--------------|----------------------------------|-----------|---------|---------|
 | offset_127_after_search  | 0.047 uA     | 0.053 uA (ff_cold)               | <= 0.12   | cal     | met     |
-| cal_settle               | 0.0006 LSB   | 0.0038 LSB (ff_hot)              | <= 0.5    | cal     | met     |
-| cal_function_corners     | 1.09 % FS    | 127.6 % FS (ss_cold)             | <= 2.0    | cal     | missed  |
-| cal_supply_corners       | 102 uA       | 111 uA (ff_hot)                  | <= 200    | cal     | met     |
-| cal_held_input_offset    | 0.047 uA     | tt only                          | <= 0.12   | cal     | met     |
-| cal_held_input_settle    | 0.072 LSB    | tt only                          | <= 0.5    | cal     | met     |
-| cal_held_input_function  | 24.7 % FS (-20 uA) | tt only                    | <= 1.5    | cal     | missed  |
-| cal_held_input_cycles    | 33 cycles    | tt only                          | <= 40     | cal     | met     |
-| cal_held_input_startup   | 2.62 uA      | tt only                          | 1 to 4    | cal     | met     |
-| cal_held_input_supply    | 102 uA       | tt only                          | <= 200    | cal     | met     |
-| cal_reset_tied           | 37 cycles    | tt only                          | <= 40     | cal     | met     |
-| cal_reset_tied_function  | 1.09 % FS    | tt only                          | <= 1.5    | cal     | met     |
-| cal_reset_tied_offset    | 0.047 uA     | tt only                          | <= 0.12   | cal     | met     |
-| cal_reset_tied_settle    | 0.0006 LSB   | tt only                          | <= 0.5    | cal     | met     |
-| cal_reset_tied_startup   | 2.62 uA      | tt only                          | 1 to 4    | cal     | met     |
-| cal_reset_tied_supply    | 102 uA       | tt only                          | <= 200    | cal     | met     |
+| cal_settle               | 0.0011 LSB   | 0.0011 LSB (ss_hot)              | <= 0.5    | cal     | met     |
+| cal_function_corners     | 1.09 % FS    | 1.39 % FS (ff_hot)               | <= 2.0    | cal     | met     |
+| cal_supply_corners       | 104.7 uA     | 114.3 uA (ff_hot)                | <= 200    | cal     | met     |
+| cal_weight_changes       | 0 windows    | 0 at all five                    | 0         | cal     | met     |
+| cal_tied_* (cycles, settle, offset, function, startup) | 33, 0.0009 LSB, 0.047 uA, 1.11 % FS, 2.62 uA | 33, 0.0017 LSB, 0.053 uA, 1.40 % FS (ff_hot) | as the base rows | cal | met |
+| cal_held_pos_* (+20 uA held) | 33, 0.046 LSB, 0.048 uA, 1.15 % FS | 33, 0.046 LSB, 0.056 uA (ss_hot), 1.52 % FS (ff_hot) | as the base rows | cal | met |
+| cal_restart_* (reset mid-search) | 33, 0.0011 LSB, 0.047 uA, 0.55 % FS | 33, 0.0017 LSB, 0.053 uA, 1.10 % FS | as the base rows, at least 33 cycles | cal | met |
+| cal_held_neg_* (-20 uA held) | 33, 0.0019 LSB, 0.047 uA, 0.53 % FS | 33, 0.0031 LSB, 0.053 uA, 1.10 % FS | as the base rows | cal | met |
+| cal_low_supply_hold      | 0 (CAL_DONE low at 1.40 V) | 0 at all five    | 0         | cal     | met     |
+| cal_low_supply_offset    | 0.047 uA     | 0.053 uA (ff_cold)               | <= 0.12   | cal     | met     |
+| supply_release           | 1.550 V      | 1.462 to 1.592 V                 | 1.40 to 1.62 | supply | met    |
+| supply_drop_margin       | 0.255 V      | 0.190 V (ff_cold)                | >= 0.05   | supply  | met     |
+| settle_code              | 0.62 LSB     | 0.62 LSB (tt)                    | <= 1.0    | settle  | met     |
+| settle_input             | 0.61 LSB     | 0.61 LSB (tt)                    | <= 1.0    | settle  | met     |
+| newton_fallbacks         | 2            | 2 at all five                    | 0         | newton  | missed  |
+| newton_iterations        | 2569         | 3873 (ss_cold)                   | <= 200    | newton  | missed  |
 | bandwidth_low_codes      | 0.78 MHz     | 0.67 MHz (ss_cold, code 1)       | >= 0.5    | bw      | met     |
 | vcm_load                 | 0.093 mV     | 0.128 mV (ff_hot)                | <= 5      | rin     | met     |
 | vcm_level                | 0.298 V      | 0.275 to 0.323 V                 | 0.25 to 0.33 | rin  | met     |
 | pin_hold                 | 0.73 mV      | 0.97 mV (ff_hot)                 | <= 5      | rin     | met     |
-| dc_superposition         | 0.023 LSB    | 1.14 LSB (tt, seed 8)            | <= 0.1    | dc      | missed  |
 | conveyor_handover_margin | 58.3 deg (+3.5 uA) | 52.1 deg (ff_hot, +3.5 uA)    | >= 55     | loop    | missed  |
 | ladder_input_headroom    | 0.537 V      | 0.469 V (ff_cold)                | >= 0.45   | ladder  | met     |
 | ladder_dnl               | 1.00 LSB     | 1.83 LSB (ff_hot)                | <= 0.8    | ladder  | missed  |
@@ -93,24 +93,27 @@ every figure that a bench prints.
 | halves_offset            | 0.055 uA     | 0.064 uA (ff_hot)                | <= 1.0    | halves  | met     |
 | halves_gain              | 0.85 % FS    | 1.33 % FS (ff_hot)               | <= 0.5    | halves  | missed  |
 
-The whole circuit calibrates and multiplies at every corner, but a weight
-change after calibration does not always reach the ladders: at ss_cold the
-step from -127 to +64 keeps the sign bit, so code +64 at +20 uA reads
--15.5 uA (cal_function_corners), and at tt with the input held at -20 uA
-through calibration the same step keeps D5 (cal_held_input_function). The
-loss is in the logic path and is not found yet. The cal bench's other
-measures (release and done times, the ten test-point currents) are the
-inputs of the figures above and are read through them.
+The whole circuit powers up, calibrates five times in one transient (RST_N
+tied, +20 uA held, a reset in mid-search, -20 uA held, and the base run),
+and multiplies at every corner, and every one of 32 weight changes after
+calibration reaches the ladders. The cal bench's intermediate measures (the
+release and done times, the test-point and window currents) are the inputs
+of the figures above and are read through them. Calibration is released by
+a supply detector in bias_gen, between 1.46 and 1.59 V on a rising supply
+and about 0.14 V lower on a falling one (supply bench). The 1 ms supply
+ramp, a make target outside CI, is recorded in doc/cal_ramp_1ms.md.
 
-The dc bench simulates the single-bit codes and the carry codes of each
-sign and builds the other codes from the bit weights (see
-scripts/dc_bench.py). Under mismatch the built codes differ from the
-simulated ones by up to 1.14 LSB (dc_superposition), so a linearity or
-offset figure from built codes is not trusted there. The ladder bench shows
-that most of the DNL is in the ladder itself (1.00 LSB at tt with ideal half
-sinks). The planted fault (tests/faults/conveyor_inputs_swapped.patch)
-failed input_resistance in CI, as it should. Every row not met, or not
-built, stands in `signoff/pending` with its reason.
+The dc bench simulates every magnitude code of both signs at zero input
+and at +10 uA; no code is built from others. Its sweeps start from a
+nodeset of a converged op, since a cold op of the whole core still needs
+gmin stepping (newton rows). The DNL comes from the ladder itself (ladder
+bench) and grows with mismatch. A ladder with stacked legs meets the ladder
+rows but slows the whole circuit, and a reworked conveyor meets halves_gain
+and the hand-over margin, but neither is reviewed and merged yet
+(doc/design_review.rst, rows 25, 28 and 30). The planted fault
+(tests/faults/conveyor_inputs_swapped.patch) failed input_resistance in
+CI, as it should. Every row not met, or not built, stands in
+`signoff/pending` with its reason.
 
 ## Commands
 
@@ -123,10 +126,10 @@ is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the
 rest of what is used and runs `make test` on a clean clone.
 
 Run times were measured once on this machine (8 cores) in the CI run of
-commit c91e253: `.ci/run` took 1657 s wall, of which the signoff run took
-1601 s for the rows and 31 s for the planted fault, and its processes used
-207 CPU-minutes of user time and 1.9 of system time (bash's `times`), over
-the 150 CPU-minutes that a 2-core CI machine allows (listed in
+commit 57dd0e1: `.ci/run` took 1957 s wall, of which the signoff run took
+1911 s for the rows and 27 s for the planted fault, and its processes used
+252.6 CPU-minutes of user time and 2.3 of system time (bash's `times`),
+over the 150 CPU-minutes that a 2-core CI machine allows (listed in
 `signoff/pending`, ci_budget). The table below gives each bench's runs and
 the sum of their run times, taken from the run folders by
 `scripts/run_times.py`. With eight runs sharing eight cores these sums are
@@ -134,18 +137,22 @@ wall times of single-threaded runs, close to their CPU time.
 
 | bench   | runs | minutes |
 |---------|------|---------|
-| dc      | 40   | 116.4   |
-| cal     | 8    | 27.0    |
-| xfer    | 10   | 23.3    |
-| rout    | 5    | 17.2    |
-| regloop | 5    | 8.7     |
-| loop    | 35   | 4.9     |
-| ladder  | 5    | 4.8     |
-| rin     | 5    | 2.2     |
-| bw      | 15   | 1.9     |
-| halves  | 5    | 0.7     |
-| noise   | 5    | 0.4     |
-| total   | 138  | 207.5   |
+| dc      | 40   | 145.2   |
+| cal     | 10   | 58.3    |
+| xfer    | 10   | 17.8    |
+| rout    | 5    | 11.9    |
+| regloop | 5    | 6.8     |
+| loop    | 35   | 3.9     |
+| ladder  | 5    | 3.8     |
+| rin     | 5    | 1.7     |
+| bw      | 15   | 1.5     |
+| settle  | 5    | 0.9     |
+| halves  | 5    | 0.5     |
+| supply  | 5    | 0.5     |
+| newton  | 5    | 0.3     |
+| noise   | 5    | 0.3     |
+| total   | 155  | 253.6   |
 
-A cal run takes about 2.5 CPU-minutes: five tt runs side by side took
-2 min 38 s wall and 12.6 CPU-minutes on 8 cores.
+A dc run takes about 3.6 minutes (511 swept points at about 0.4 s each, a
+few ops and two cold starts), and a chained cal run 8.8 to 10.1 minutes at the
+five corners and 2.1 to 2.4 minutes with the supply hold.
