@@ -138,6 +138,18 @@ repeated on this commit. Those under "Whole core" name their runs.
   every logic output comes 49 ns later. The cal bench now changes the
   weight in 32 windows after calibration and counts the windows whose code
   or output is wrong (row cal_weight_changes): 0 at tt, ss_cold and ff_hot.
+- **An abrupt RST_N edge voided the chained cal run** (cal bench, schematic,
+  tt, first chained run). ngspice reported a time reversal in Icarus's VPI
+  shim at the first reset pulse, and signoff refused the run. Cause: RST_N
+  was a behavioural level that jumped within one time step, so the logic
+  saw an input event at a time ngspice later backed up past. Fix: RST_N now
+  comes through a bridge with 5 ns edges, as the pins do.
+- **Trapezoidal integration misread the stacked-leg ladder's currents**
+  (design review, row 35; ladder bench copies outside the repository,
+  ff_hot). After the code step 63 to 64 the output sat 3.7 to 5.9 LSB low
+  for 20 us with the default method, while gear gave the DC value within
+  2.4 nA after 0.5 us and the node voltages agreed within 0.5 mV. The
+  stacked ladder is not in the design; it must come with method=gear.
 - **The regulation loops gave no phase margin** (regloop bench, schematic,
   tt). Opened at the gate of their PMOS source, both loops' gain started at
   0 deg, fell to about -60 deg and rose to about +190 deg before it crossed
