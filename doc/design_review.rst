@@ -463,3 +463,80 @@ Not read or run: the new regulator, the conveyor, mismatch at ss_hot,
 ss_cold and ff_cold, negative inputs, and the whole-core benches. The
 whole-core figures in row 25 come from the dc, bw, settle and cal benches
 run on the stacked ladder after the review (tt, and ss_hot for bandwidth).
+
+6 Review of the reworked conveyor
+=================================
+
+The conveyor redesign of row 30, which is not in the design yet, was read
+by one reviewer who had only the specification, the plan and the change.
+The reviewer ran the project's benches and operating-point decks of their
+own on the reworked conveyor, with seeds 1 to 8 at ss_cold where mismatch
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 40
+     - HP's copy gain is far over the plan's 0.3 % a half: at ss_cold, -20 uA, code 127, HP
+       against the push-pull PMOS current spans -2.13 to +5.44 % (sigma 2.5 %), HN 0.86 %
+       sigma; one seed leaves code 127 0.95 uA off (4.7 % FS). The nominal transfer already
+       uses 1.35 of the 2.0 % FS.
+     - serious
+     - Either the plan's budget is revised through a review, or HP is copied without gate
+       area on GP. A gain trim does not fit in 40 cycles. Open.
+     - halves and xfer with seeds, with the conveyor change
+   * - 41
+     - The transfer with 8 seeds adds about 80 CPU-minutes to CI.
+     - serious
+     - Read the copies' spread on the halves bench in CI and keep the 8-seed transfer as a
+       recorded make target.
+     - with the conveyor change
+   * - 42
+     - At ss_cold and code 127 a -20 to +20 uA input step with a 5 ns edge settles within
+       78 nA only after 2.15 us; the tail follows the loop's 0.42 to 0.50 MHz unity-gain
+       frequency.
+     - serious
+     - Raise the loop's unity-gain frequency, and read the step with a 5 ns edge as well as
+       the settle bench's 100 ns edge.
+     - settle bench with the conveyor change
+   * - 43
+     - The replica cascodes that drain-match MN and the HP mirror run in triode (MNC Vds 4 to
+       49 mV against Vdsat 39 to 84 mV), MN's drain sits up to 88 mV from V(HN), and MNC
+       leaves MN 54 mV at ff_hot.
+     - minor
+     - Remove MNC or match on the copy side.
+     - with the conveyor change
+   * - 44
+     - The PMOS floor is 0.66 to 1.08 uA over the corners and 0.60 to 0.71 uA over seeds at
+       ss_cold, from a minimum-width mirror; XM31 keeps exactly 50 mV at ff_hot.
+     - minor
+     - Size the floor mirror as a unit copy.
+     - with the conveyor change
+   * - 45
+     - Gain margin near zero input at ss_cold is 6.2 dB nominal and 4.2 dB at one seed, and
+       no bench reads a gain margin.
+     - minor
+     - Print the gain margin from the loop bench and give it a row.
+     - with the conveyor change
+   * - 46
+     - The sign asymmetry of row 40 gives about -45 dBc of distortion at 1 sigma against
+       the -50 dBc stretch row (hand estimate).
+     - minor
+     - Follows row 40; the model will carry it.
+     - model (pending)
+
+The reviewer found the phase margin met at 13 inputs from -20 to +20 uA
+at ss_cold and ff_hot and near the hand-over at every corner (61.0 deg or
+more, with seeds at ff_hot), the bandwidth at codes 1, 32 and 127 at
+0.72 MHz or more (ss_cold), 2.48 to 2.95 uA a side of quiescent current,
+0.06 to 0.15 uA of offset before trim, 12 to 27 ohm of input resistance,
+and start-up and calibration at ss_cold in 33 cycles. Not run: mismatch
+through the project's halves and xfer benches, the loop with seeds at the
+other corners, regloop, noise, cal away from ss_cold, and the step test
+at other corners.
