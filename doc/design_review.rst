@@ -357,8 +357,8 @@ found, and the test or run that covers it. Figures are from the schematic;
        of the steering cascode, and a floor current on the PMOS side of the class-AB
        control. On its own benches it meets halves_gain (0.15 to 0.30 % FS) and the hand-over
        margin (61.5 deg worst), but HP's sigma is still 3.5 % a half against 0.3 %, the
-       transfer with 8 seeds reads up to 5.4 % FS at ss_cold, and the change has not been
-       reviewed, so it is not in the design yet.
+       transfer with 8 seeds reads up to 5.4 % FS at ss_cold. One reviewer read it (rows 40
+       to 46); it is not in the design yet.
      - pending (halves_mismatch); the xfer row with 8 seeds comes with the conveyor change
    * - 31
      - Calibration ran below the supply range: CAL_DONE rose during a 1.40 V hold at tt and
