@@ -367,16 +367,19 @@ found, and the test or run that covers it. Figures are from the schematic;
      - A supply detector in bias_gen feeds BIAS_OK: a dense PMOS diode and a 150 kohm resistor
        set a current that must exceed a 1 uA copy of IREF, with a switched half copy for
        hysteresis. BIAS_OK low resets the logic, which calibrates again when it returns.
-     - supply bench at every corner: supply_release 1.46 to 1.59 V, supply_drop_margin 0.19
-       to 0.33 V over the core's own hold limit; cal rows cal_low_supply_hold (CAL_DONE low
-       during a 40 us hold at 1.40 V) and cal_low_supply_offset at tt, ss_cold and ff_hot;
-       ``make ramp_1ms`` recorded in doc/cal_ramp_1ms.md
+     - supply bench at every corner, CI run of commit 57dd0e1: supply_release 1.46 to
+       1.59 V, supply_drop_margin 0.19 to 0.33 V over the core's own hold limit; cal rows
+       cal_low_supply_hold (CAL_DONE low during a 40 us hold at 1.40 V, all five corners)
+       and cal_low_supply_offset (0.053 uA worst, ff_cold), same run; ``make ramp_1ms``
+       recorded in doc/cal_ramp_1ms.md. In that variant the logic's output bridges still
+       drive the corner's supply, not VDD (signoff/pending, logic_bridge_supply)
    * - 32
      - The tied-reset run counted 37 cycles for 33.
      - minor
      - Cycles are counted from the later release of RST_N and BIAS_OK, and every window is
        timed from CAL_DONE.
-     - cal rows cal_tied_cycles and cal_*_cycles, 33 at every corner run
+     - cal rows cal_tied_cycles and cal_*_cycles, 33 at all five corners (CI run of commit
+       57dd0e1)
    * - 33
      - CI had no room: 206 CPU-minutes against 150.
      - serious
