@@ -211,7 +211,9 @@ def bench_dc(folder):
 
 
 def bench_xfer(folder):
-    table = read_table(os.path.join(folder, "xfer.txt"), ["code", "iin", "iout", "izero"])
+    columns = ["code", "iin", "iout", "izero"]
+    parts = [read_table(name, columns) for name in tables(folder, "xfer_sign", 2)]
+    table = {column: np.concatenate([part[column] for part in parts]) for column in columns}
     emit("error_pct_fs", transfer_error_pct(table["iin"], table["code"], table["iout"], table["izero"]))
 
 

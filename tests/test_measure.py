@@ -186,7 +186,7 @@ def test_dc_bench_short_sweep_fails(tmp_path):
 def test_main_reports_failure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["xfer"]) == 1
-    assert "no such bench output" in capsys.readouterr().err
+    assert "0 tables xfer_sign*.txt, expected 2" in capsys.readouterr().err
 
 
 def test_positive_feedback_at_dc_is_refused():
