@@ -10,7 +10,8 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-.PHONY: all netlists rtl benches test main signoff clean rounding weight ramp_1ms ramp_record
+.PHONY: all netlists rtl benches test main signoff clean rounding weight ramp_1ms ramp_record \
+        crossings crossings_blocks crossings_rout crossings_cal crossings_record
 
 all: netlists rtl benches
 
@@ -103,6 +104,37 @@ ramp_record:
 	  printf '| Figure | Value |\n|---|---|\n'; \
 	  sed -n 's/^\([a-z_0-9]*\) = \(.*\)$$/| \1 | \2 |/p' $$post; } > doc/cal_ramp_1ms.md
 	@cat doc/cal_ramp_1ms.md
+
+# Shortest bench of each block at the crossings of the specification's
+# ranges, run by hand outside CI and recorded in doc/crossings.md. Each call
+# runs at most two ngspice processes. signoff sim exits non-zero when a row
+# misses, so the record step judges the figures and fails on a run that gave
+# none.
+CROSS_CONFIG   := crossings/ampladd_crossings.toml
+CROSS_RUN      := $(BUILD)/crossings
+CROSS_CORNERS  := ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_cold_low,ss_hot_low,ff_cold_high,ff_hot_high,tt_low,tt_high
+CROSS_BENCHES  := ladder halves loop rin regloop supply bw settle
+CROSS_ROUT     := ss_cold_low,ff_hot_lv
+CROSS_CAL      := ff_cold_high
+CROSS_SIM      := signoff sim $(CROSS_CONFIG) --samples 0 -j 2
+
+crossings: all
+	$(MAKE) -j1 crossings_blocks crossings_rout crossings_cal
+	$(MAKE) crossings_record
+
+crossings_blocks crossings_rout crossings_cal:
+	@mkdir -p $(CROSS_RUN)
+	-/usr/bin/time -f '%U %S' -o $(CROSS_RUN)/$(@:crossings_%=%).cpu \
+	  $(CROSS_SIM) $(CROSS_ARGS_$(@:crossings_%=%)) --out $(CROSS_RUN)/$(@:crossings_%=%) \
+	  2>&1 | tee $(CROSS_RUN)/$(@:crossings_%=%).log
+
+CROSS_ARGS_blocks := $(CROSS_BENCHES) --corner $(CROSS_CORNERS)
+CROSS_ARGS_rout   := rout --corner $(CROSS_ROUT)
+CROSS_ARGS_cal    := cal --corner $(CROSS_CAL)
+
+crossings_record:
+	python3 -m scripts.crossings $(CROSS_CONFIG) doc/crossings.md \
+	  $(CROSS_RUN)/blocks $(CROSS_RUN)/rout $(CROSS_RUN)/cal --readings crossings/readings.toml
 
 # Everything that CI runs
 test: all
