@@ -214,4 +214,19 @@ repeated on this commit. Those under "Whole core" name their runs.
 - **The rout bench took about 15 min a run at 20 mV steps** (schematic, tt,
   build/signoff/ampladd.sim.rout). Cause: every DC point of the whole core
   is found by gmin stepping (above). Fix: 50 mV steps, 13 points a sweep;
-  the CI run read 2.63 to 3.99 Mohm over the five corners.
+  the CI run read 2.63 to 3.99 Mohm over the five corners. Later fix: the
+  rout and xfer benches are command benches (scripts/start_bench.py) that
+  take an op of each sign and input first and start each sweep from its
+  nodeset, like the dc bench. rout at tt then ran its four sweeps with no
+  gmin stepping (38.6 CPU-s, 3.34 Mohm against 3.40 from gmin-stepped
+  points); xfer still falls back at the 0 to +10 uA step of each code, where
+  the PMOS side of the class-AB stage hands over, and read the same
+  figures as before (1.1104 and 0.94022 % FS at tt).
+- **A code step of the dc sweep costs about 22 Newton iterations**
+  (schematic, tt, decks outside the repository). Against 1 iteration a
+  point when nothing changes. Stepping the code in half steps (the pins
+  that change moved half-way first) doubled the iterations (755 against
+  400 for 16 codes), a Gray-code order gave 430, and device bypass kept
+  400; timings taken on this shared machine varied by a factor of 2 or more
+  between runs of one deck, so the comparison is made on ngspice's
+  iteration count. The dc bench keeps whole steps from 127 down.
