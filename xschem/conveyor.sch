@@ -101,13 +101,13 @@ C {devices/lab_pin.sym} 20 870 0 0 {name=l53 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l54 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l55 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {push-pull sink, Vdsat 0.13 V at 22 uA} 40 950 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 900 0 0 {name=MNC W=56 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {push-pull sink, 59 mV over Vdsat at 22 uA, ff_hot} 40 950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 900 0 0 {name=MNC W=80 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 870 0 0 {name=l57 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 400 900 0 0 {name=l58 sig_type=std_logic lab=CNB}
 C {devices/lab_pin.sym} 440 930 0 0 {name=l59 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 440 900 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {steering cascode replica, drain of MN follows HN} 460 950 0 0 0.25 0.25 {}
+T {steering cascode replica in triode, drops MN drain to V(HN), wide for MN room} 460 950 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 900 0 0 {name=MHN W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 870 0 0 {name=l61 sig_type=std_logic lab=HN}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l62 sig_type=std_logic lab=GN}
@@ -201,12 +201,12 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l118 sig_type=std_logic lab=CNB}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l119 sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {holds NC near VCM, wide for 20 uA} 40 1850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1800 0 0 {name=M25 W=0.42 L=1.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1800 0 0 {name=M25 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1770 0 0 {name=l121 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 400 1800 0 0 {name=l122 sig_type=std_logic lab=IB_CONV1}
 C {devices/lab_pin.sym} 440 1830 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 1800 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {floor current of the PMOS side, 0.9 uA} 460 1850 0 0 0.25 0.25 {}
+T {PMOS side floor, unit copy of M1, 1.94 to 2.14 uA} 460 1850 0 0 0.25 0.25 {}
 T {push-pull PMOS half} -60 1990 0 0 0.45 0.45 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=M30 W=30 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2130 0 0 {name=l125 sig_type=std_logic lab=PD}
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 440 2130 0 0 {name=l129 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 400 2100 0 0 {name=l130 sig_type=std_logic lab=CPB}
 C {devices/lab_pin.sym} 440 2070 0 0 {name=l131 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 440 2100 0 0 {name=l132 sig_type=std_logic lab=VDD}
-T {diode cascode, wide for 50 mV at the floor} 460 2150 0 0 0.25 0.25 {}
+T {diode cascode, 125 mV over Vdsat at the floor, ff_hot} 460 2150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 2100 0 0 {name=MP0 W=10 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 2130 0 0 {name=l133 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 820 2100 0 0 {name=l134 sig_type=std_logic lab=GP}
@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} 20 2970 0 0 {name=l181 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l182 sig_type=std_logic lab=CNB}
 C {devices/lab_pin.sym} 20 3030 0 0 {name=l183 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 20 3000 0 0 {name=l184 sig_type=std_logic lab=VSS}
-T {steering cascode replica, ND follows HP} 40 3050 0 0 0.25 0.25 {}
+T {steering cascode replica, ND within 13 mV of HP} 40 3050 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 3000 0 0 {name=MHD W=64 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 2970 0 0 {name=l185 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 400 3000 0 0 {name=l186 sig_type=std_logic lab=NG}
@@ -317,10 +317,10 @@ C {devices/lab_pin.sym} 0 3270 0 0 {name=l193 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 0 3330 0 0 {name=l194 sig_type=std_logic lab=XZ}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l195 sig_type=std_logic lab=VSS}
 T {zero nulling} 40 3350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3300 0 0 {name=C1 W=55 L=55 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3300 0 0 {name=C1 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 3270 0 0 {name=l196 sig_type=std_logic lab=XZ}
 C {devices/lab_pin.sym} 420 3330 0 0 {name=l197 sig_type=std_logic lab=GN}
-T {Miller 6 pF} 460 3350 0 0 0.25 0.25 {}
+T {Miller 5 pF} 460 3350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3300 0 0 {name=C2 W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 3270 0 0 {name=l198 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 840 3330 0 0 {name=l199 sig_type=std_logic lab=VSS}
