@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 1240 1500 0 0 {name=l107 sig_type=std_logic lab=G0}
 C {devices/lab_pin.sym} 1280 1530 0 0 {name=l108 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 1500 0 0 {name=l109 sig_type=std_logic lab=VSS}
 T {replica of M22 at quiescent} 1300 1550 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 1500 0 0 {name=R2 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 1500 0 0 {name=R2 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 1470 0 0 {name=l110 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1680 1530 0 0 {name=l111 sig_type=std_logic lab=G0}
 C {devices/lab_pin.sym} 1660 1500 0 0 {name=l112 sig_type=std_logic lab=VSS}
@@ -317,11 +317,11 @@ C {devices/lab_pin.sym} 0 3270 0 0 {name=l193 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 0 3330 0 0 {name=l194 sig_type=std_logic lab=XZ}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l195 sig_type=std_logic lab=VSS}
 T {zero nulling} 40 3350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3300 0 0 {name=C1 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3300 0 0 {name=C1 W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 3270 0 0 {name=l196 sig_type=std_logic lab=XZ}
 C {devices/lab_pin.sym} 420 3330 0 0 {name=l197 sig_type=std_logic lab=GN}
-T {Miller 5 pF} 460 3350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3300 0 0 {name=C2 W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Miller 4 pF} 460 3350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3300 0 0 {name=C2 W=33 L=33 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 3270 0 0 {name=l198 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 840 3330 0 0 {name=l199 sig_type=std_logic lab=VSS}
-T {4 pF, slows the PMOS local loop at quiescent} 880 3350 0 0 0.25 0.25 {}
+T {2.2 pF, slows the PMOS local loop at quiescent} 880 3350 0 0 0.25 0.25 {}
