@@ -104,9 +104,10 @@ ramp_record:
 	  sed -n 's/^\([a-z_0-9]*\) = \(.*\)$$/| \1 | \2 |/p' $$post; } > doc/cal_ramp_1ms.md
 	@cat doc/cal_ramp_1ms.md
 
-# Transfer with 8 mismatch seeds at tt and ss_cold and both output
-# voltages, run by hand and recorded in doc/xfer_seeds.md. It takes about
-# 70 CPU-minutes, too long for the sign-off run.
+# Transfer with 8 mismatch seeds at tt and ss_cold, output at 1.1 V as in
+# the row function_corners_mismatch, run by hand and recorded in
+# doc/xfer_seeds.md. It takes about 40 CPU-minutes, too long for the
+# sign-off run.
 XFER_SEEDS_RUN := $(BUILD)/signoff/xfer_seeds
 
 xfer_seeds: all
@@ -115,17 +116,17 @@ xfer_seeds: all
 
 xfer_seeds_record:
 	@runs=$$(ls -d $(XFER_SEEDS_RUN)/spec/xfer/*_sample_* 2>/dev/null | wc -l); \
-	test "$$runs" -eq 32 || { echo "xfer_seeds: $$runs seeded runs in $(XFER_SEEDS_RUN), expected 32"; exit 1; }; \
+	test "$$runs" -eq 16 || { echo "xfer_seeds: $$runs seeded runs in $(XFER_SEEDS_RUN), expected 16"; exit 1; }; \
 	for post in $(XFER_SEEDS_RUN)/spec/xfer/*/post.log; do \
 	  grep -q '^error_pct_fs = ' $$post || { echo "xfer_seeds: no figure in $$post"; exit 1; }; \
 	done
 	@{ printf '# Transfer with mismatch seeds\n\n'; \
 	  printf 'Made by make xfer_seeds at commit %s: xfer bench, schematic, tt and\n' "$$(git rev-parse --short HEAD)"; \
-	  printf 'ss_cold, output at 0.5 and 1.1 V, seeds 1 to 8 (run folder\n'; \
-	  printf '$(XFER_SEEDS_RUN)). error_pct_fs is the largest transfer error less\n'; \
+	  printf 'ss_cold, seeds 1 to 8 with the output at 1.1 V (run folder\n'; \
+	  printf '$(XFER_SEEDS_RUN)). The runs without mismatch, at 0.5 and 1.1 V,\n'; \
+	  printf 'are listed as seed 0. error_pct_fs is the largest transfer error less\n'; \
 	  printf 'the zero-input output over codes +-1, +-32, +-64 and +-127 at inputs\n'; \
-	  printf '+-10 and +-20 uA, against 2.0 %% FS. The runs without mismatch are\n'; \
-	  printf 'listed as seed 0. The figures are:\n\n'; \
+	  printf '+-10 and +-20 uA, against 2.0 %% FS. The figures are:\n\n'; \
 	  printf '| Corner | Output (V) | Seed | error_pct_fs (%% FS) |\n|---|---|---|---|\n'; \
 	  for post in $(XFER_SEEDS_RUN)/spec/xfer/*/post.log; do \
 	    run=$$(basename $$(dirname $$post)); \
