@@ -146,6 +146,14 @@ echo "search trim $polarity $t3 $t2 $t1 $t0 kept $kept"
 """
 
 
+def supply():
+    """The corner's supply voltage, which signoff gives the command."""
+    try:
+        return float(os.environ.get("SIGNOFF_VDD", ""))
+    except ValueError:
+        raise BenchError("SIGNOFF_VDD is not a supply voltage") from None
+
+
 def trim_alters(trim):
     polarity, t3, t2, t1, t0 = trim
     return [f"alter {source} dc = {'$high' if bit else 0}"
@@ -165,14 +173,19 @@ def start_control(level, trims):
     return "\n".join(lines)
 
 
-def sweep_control(trim=None):
+def sweep_control(trim=None, high=None):
     """Control section of one sweep run: the search, or the held trim, then
-    every code from 127 down, written to sweep.txt."""
-    lines = [".control", "set num_threads=1", "save i(vload) v(vdd)", "op"]
+    every code from 127 down, written to sweep.txt.  A held trim is set
+    before any op, because an op at the cleared trim does not converge from
+    the held trim's nodeset, and a sweep after one that needed gmin
+    stepping falls back at every point."""
+    lines = [".control", "set num_threads=1", "save i(vload) v(vdd)"]
     if trim is None:
-        lines.append(search_control())
+        lines += ["op", search_control()]
     else:
-        lines += ["let high = v(vdd)", 'set high = "$&high"'] + trim_alters(trim)
+        if not high or not high > 0:
+            raise BenchError("a held trim needs the supply voltage")
+        lines += [f'set high = "{high:g}"'] + trim_alters(trim)
     lines += ["dc vcode 127 0 -1", "let iout = i(vload)", 'echo "code iout" > sweep.txt',
               "let index = 0", "while index lt length(iout)", "  let code = 127 - index",
               "  let value = iout[index]", '  echo "$&code $&value" >> sweep.txt',
@@ -222,7 +235,7 @@ def sweep(folder, sign, level, trim=None):
         raise BenchError("benches/dc_sweep.sp: no single nodeset include or control mark")
     body = body.replace(".include nodeset.spice", f".include nodeset_{name}.spice")
     with open(path, "w") as handle:
-        handle.write(body.replace("* @CONTROL@", sweep_control(trim)))
+        handle.write(body.replace("* @CONTROL@", sweep_control(trim, supply())))
     text = ngspice(folder, path, f"sweep_{name}.log")
     table = os.path.join(folder, f"sweep_{name}.txt")
     os.replace(os.path.join(folder, "sweep.txt"), table)

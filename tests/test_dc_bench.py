@@ -67,8 +67,10 @@ def test_nodeset_leaves_out_nets_that_follow_the_code(tmp_path):
 
 
 def test_held_trim_sets_each_pin(tmp_path):
-    control = dc_bench.sweep_control([1, 0, 1, 1, 0])
+    control = dc_bench.sweep_control([1, 0, 1, 1, 0], 1.62)
     lines = control.split("\n")
+    assert 'set high = "1.62"' in lines
+    assert "op" not in lines
     assert "alter vts dc = $high" in lines
     assert "alter vt3 dc = 0" in lines
     assert "alter vt2 dc = $high" in lines
@@ -95,3 +97,8 @@ def test_start_ops_take_each_sign_at_its_trim():
     assert lines[lines.index("alter vsgn dc = 0") + 1] == "alter vts dc = $high"
     assert lines[sign_1 + 1:sign_1 + 6] == ["alter vts dc = 0", "alter vt3 dc = $high",
                                             "alter vt2 dc = 0", "alter vt1 dc = 0", "alter vt0 dc = 0"]
+
+
+def test_held_trim_without_supply_fails():
+    with pytest.raises(dc_bench.BenchError, match="supply"):
+        dc_bench.sweep_control([1, 0, 0, 0, 0])
