@@ -7,7 +7,10 @@
 * probe source runs from the regulated node to the FB pin and the test
 * current goes into the FB pin. A probe at AC 0 is a 0 V source, so the three
 * loops not being read stay closed. The sweeps start at 1 mHz, well below the
-* dominant pole, so that the phase is read from DC.
+* dominant pole, so that the phase is read from DC. Every unity crossing is
+* read, and the sweeps take 40 points a decade because a loop that rises
+* back to unity above the first crossing does so on a resonance, where 10
+* points a decade misread the margin by 15 deg.
 .include build/bench/regloop_core.spice
 .include benches/parts.spice
 
@@ -45,7 +48,7 @@ foreach code 1 127
       * fails leaves nothing to write and its table goes missing.
       alter vpr$node ac = 1
       destroy all
-      ac dec 10 1m 1g
+      ac dec 40 1m 1g
       let va_re = real(v($node))
       let va_im = imag(v($node))
       let vb_re = real(v({$node}b))
@@ -56,7 +59,7 @@ foreach code 1 127
       * current run
       alter ipr$node ac = 1
       destroy all
-      ac dec 10 1m 1g
+      ac dec 40 1m 1g
       let ip_re = real(i(vpr$node))
       let ip_im = imag(i(vpr$node))
       wrdata regloop_i_{$node}_{$code}_{$input}.txt ip_re ip_im

@@ -147,9 +147,13 @@ def tian_loop_gain(v_a, v_b, i_probe, i_inject=1.0):
     return (t_voltage * t_current - 1.0) / (t_voltage + t_current + 2.0)
 
 
-def phase_margin_deg(freq, loop_gain):
+def phase_margin_deg(freq, loop_gain, max_step_deg=None):
     """Smallest phase margin over the unity-gain crossings of a negative-feedback
-    loop, and the frequency of that crossing."""
+    loop, and the frequency of that crossing.
+
+    With max_step_deg, a crossing whose two neighbouring points differ in phase
+    by more than that is refused, because the margin interpolated there can be
+    far from the true one."""
     freq = np.asarray(freq, dtype=float)
     loop_gain = np.asarray(loop_gain)
     magnitude = np.abs(loop_gain)
@@ -168,6 +172,10 @@ def phase_margin_deg(freq, loop_gain):
         share = (0.0 - y0) / (y1 - y0)
         unity = 10 ** (x0 + share * (x1 - x0))
         margin = 180.0 + math.degrees(phase[k - 1] + share * (phase[k] - phase[k - 1]))
+        step = abs(math.degrees(phase[k] - phase[k - 1]))
+        if max_step_deg is not None and step > max_step_deg:
+            raise MeasureError(f"phase moves {step:.1f} deg between the points around the "
+                               f"crossing at {unity:.4g} Hz; the sweep is too coarse to read it")
         if not -180.0 <= margin <= 180.0:
             raise MeasureError(f"phase margin reads {margin:.1f} deg at {unity:.4g} Hz, outside "
                                "+-180 deg; the loop phase was not followed to the crossover")
@@ -564,6 +572,7 @@ def bench_loop(folder):
 REGLOOP_NODES  = ("sa", "sb", "da", "db")
 REGLOOP_CODES  = (1, 127)
 REGLOOP_INPUTS = (0, 20)          # uA
+REGLOOP_STEP_DEG = 30.0           # phase step allowed around a unity crossing
 
 
 def bench_regloop(folder):
@@ -576,7 +585,7 @@ def bench_regloop(folder):
                     freq, loop_gain = read_loop_gain(os.path.join(folder, f"regloop_v_{case}.txt"),
                                                      os.path.join(folder, f"regloop_i_{case}.txt"))
                     require_dc_start(loop_gain)
-                    margin, unity = phase_margin_deg(freq, loop_gain)
+                    margin, unity = phase_margin_deg(freq, loop_gain, REGLOOP_STEP_DEG)
                 except MeasureError as error:
                     raise MeasureError(f"loop {node.upper()}, code {code}, {current} uA: {error}") from None
                 rows.append((margin, unity, node, code, current))

@@ -240,9 +240,9 @@ def test_worst_of_several_crossings_in_both_orders(first, second):
 # Regulation loop bench
 # ---------------------------------------------------------------------------
 
-def probe_tables(folder, case, gain, za, zb):
+def probe_tables(folder, case, gain, za, zb, per_decade=20):
     """Tables a Tian probe would give on a loop of a-side gain A, Za and load Zb."""
-    freq = np.logspace(-3, 9, 241)
+    freq = np.logspace(-3, 9, 12 * per_decade + 1)
     gain, za, zb = gain(freq), za + 0 * freq, zb + 0 * freq
     v_b = 1.0 / (1.0 + gain + za / zb)
     v_a = v_b - 1.0
@@ -281,6 +281,36 @@ def test_regloop_bench_takes_worst_loop(tmp_path, capsys, worst_case):
     assert len(rows) == 17
     node, code, current = worst_case.split("_")
     assert rows[1].split()[:3] == [node.upper(), code, current]
+
+
+def resonant_loop(freq):
+    """Crosses one near 1.6 MHz, levels off at -2 dB and rises back through one
+    on a resonance at 20 MHz (Q 8), where the margin is least."""
+    s = 1j * freq
+    return 1e5 * (1 + s / 2.5e6) / ((1 + s / 10.0) * (1 + s / (8 * 20e6) + (s / 20e6) ** 2))
+
+
+def test_regloop_bench_reads_late_crossing(tmp_path, capsys):
+    regloop_folder(tmp_path, "none")
+    probe_tables(tmp_path, "da_1_20", lambda f: resonant_loop(f) / 0.9, 1e3, 9e3, per_decade=40)
+    measure.bench_regloop(str(tmp_path))
+    fine = np.logspace(-3, 9, 4801)
+    truth, unity = measure.phase_margin_deg(fine, resonant_loop(fine))
+    assert truth == pytest.approx(15.3, abs=0.5) and unity == pytest.approx(23.4e6, rel=0.02)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["pm_deg"]) == pytest.approx(truth, abs=0.5)
+    worst = (tmp_path / "regloop_margins.txt").read_text().splitlines()[1].split()
+    assert worst[:3] == ["DA", "1", "20"]
+    assert float(worst[4]) == pytest.approx(unity / 1e6, rel=0.02)
+
+
+def test_regloop_bench_refuses_coarse_crossing(tmp_path):
+    coarse = np.logspace(-3, 9, 121)
+    assert measure.phase_margin_deg(coarse, resonant_loop(coarse))[0] == pytest.approx(28.7, abs=0.5)
+    regloop_folder(tmp_path, "none")
+    probe_tables(tmp_path, "da_1_20", lambda f: resonant_loop(f) / 0.9, 1e3, 9e3, per_decade=10)
+    with pytest.raises(measure.MeasureError, match="loop DA, code 1, 20 uA: phase moves .* too coarse"):
+        measure.bench_regloop(str(tmp_path))
 
 
 def test_regloop_bench_missing_loop_fails(tmp_path):

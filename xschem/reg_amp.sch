@@ -13,6 +13,7 @@ C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=FB}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=CC}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=OUT}
 T {FB takes only a gate, so a loop probe can be inserted in series with it.} 0 -220 0 0 0.25 0.25 {}
+T {Above the RZ CC zero the loop gain levels off at gm(M1) RZ. RZ is sized to keep that shelf 10 dB below unity, not to place the zero on the second pole.} 0 -180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT W=0.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l16 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l17 sig_type=std_logic lab=NB}
@@ -67,11 +68,11 @@ C {devices/lab_pin.sym} 300 660 0 0 {name=l65 sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 340 690 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 660 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {output pull-down, swings to 0.1 V for the ss_cold gate drive} 360 700 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 640 0 0 0 {name=RZ L=110 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 0 0 0 {name=RZ L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 640 -30 0 0 {name=l70 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l71 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {nulling resistor, about 100 kohm, zero below the second pole at the standing current} 680 40 0 0 0.20 0.20 {}
+T {nulling resistor, about 40 kohm, gm(M1) RZ at most 0.3 (ff cold, high passives)} 680 40 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 220 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 190 0 0 {name=l75 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 640 250 0 0 {name=l76 sig_type=std_logic lab=CC}
