@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l16 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l17 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {tail 0.5 uA, gm(M1) over CC sets the unity-gain frequency} 40 40 0 0 0.20 0.20 {}
+T {tail 0.5 uA, sets gm for a unity-gain frequency near 0.8 MHz} 40 40 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l22 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l23 sig_type=std_logic lab=FB}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 640 -30 0 0 {name=l70 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l71 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {nulling resistor, about 40 kohm, gm(M1) RZ at most 0.3 (ff cold, high passives)} 680 40 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 220 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 220 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 190 0 0 {name=l75 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 640 250 0 0 {name=l76 sig_type=std_logic lab=CC}
-T {Miller capacitor from S to the source gate, unity-gain frequency 0.5 to 1 MHz, clear of the second pole at low source current} 680 260 0 0 0.20 0.20 {}
+T {Miller capacitor from S to the source gate, sets the unity-gain frequency} 680 260 0 0 0.20 0.20 {}
