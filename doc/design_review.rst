@@ -470,7 +470,8 @@ run on the stacked ladder after the review (tt, and ss_hot for bandwidth).
 6 Review of the reworked conveyor
 =================================
 
-The conveyor redesign of row 30 was read by one reviewer who had only the specification, the plan and the change.
+The conveyor redesign of row 30, which is not in the design yet, was read
+by one reviewer who had only the specification, the plan and the change.
 The reviewer ran the project's benches and operating-point decks of their
 own on the reworked conveyor, with seeds 1 to 8 at ss_cold where mismatch
 is named.
@@ -491,50 +492,41 @@ is named.
        uses 1.35 of the 2.0 % FS.
      - serious
      - Either the plan's budget is revised through a review, or HP is copied without gate
-       area on GP. A gain trim does not fit in 40 cycles. Open after four recorded attempts
-       (larger PMOS units on GP bring back a second unity crossing).
-     - halves_gain_mismatch (8 seeds at tt and ss_cold, 0.82 to 5.32 % FS) and
-       function_corners_mismatch (tt, 2 seeds), both pending
+       area on GP. A gain trim does not fit in 40 cycles. Open.
+     - halves and xfer with seeds, with the conveyor change
    * - 41
      - The transfer with 8 seeds adds about 80 CPU-minutes to CI.
      - serious
-     - The copies' spread is read on the halves bench in CI, the transfer with mismatch at
-       tt with 2 seeds at 1.1 V, and the 8-seed transfer is the make target xfer_seeds
-       (doc/xfer_seeds.md, 1.50 to 5.52 % FS).
-     - halves_gain_mismatch, function_corners_mismatch, make xfer_seeds
+     - Read the copies' spread on the halves bench in CI and keep the 8-seed transfer as a
+       recorded make target.
+     - with the conveyor change
    * - 42
      - At ss_cold and code 127 a -20 to +20 uA input step with a 5 ns edge settles within
        78 nA only after 2.15 us; the tail follows the loop's 0.42 to 0.50 MHz unity-gain
        frequency.
      - serious
-     - C1 6 to 4 pF, C2 4 to 2.2 pF and a stronger bleed at G raise the loop's unity-gain
-       frequency; ss_hot had missed too (1.75 LSB). The step with a 5 ns edge is not run
-       yet.
-     - settle_input at the five corners: 0.016 to 0.733 LSB (worst ss_hot)
+     - Raise the loop's unity-gain frequency, and read the step with a 5 ns edge as well as
+       the settle bench's 100 ns edge.
+     - settle bench with the conveyor change
    * - 43
      - The replica cascodes that drain-match MN and the HP mirror run in triode (MNC Vds 4 to
        49 mV against Vdsat 39 to 84 mV), MN's drain sits up to 88 mV from V(HN), and MNC
        leaves MN 54 mV at ff_hot.
      - minor
-     - Kept, because they are measurable: without MNC halves_gain reads 0.59 and 1.23 % FS
-       at tt and ff_hot against 0.21 and 0.30, and the copy side has about 40 mV of room.
-       MNC is W80, which leaves MN 59 mV over Vdsat at ff_hot and +20 uA; the labels say
-       that MNC runs in triode and that ff_hot binds MN. MHC is saturated with the 2 uA floor.
-     - halves_gain at the five corners, 0.14 to 0.29 % FS
+     - Remove MNC or match on the copy side.
+     - with the conveyor change
    * - 44
      - The PMOS floor is 0.66 to 1.08 uA over the corners and 0.60 to 0.71 uA over seeds at
        ss_cold, from a minimum-width mirror; XM31 keeps exactly 50 mV at ff_hot.
      - minor
-     - M25 is a unit copy of M1 (W2/L4): 1.94 to 2.14 uA over the corners and 4 seeds at
-       ss_cold and ff_hot; XM31 keeps 125 mV or more over Vdsat at ff_hot with 4 seeds.
-     - operating points outside the repository
+     - Size the floor mirror as a unit copy.
+     - with the conveyor change
    * - 45
      - Gain margin near zero input at ss_cold is 6.2 dB nominal and 4.2 dB at one seed, and
        no bench reads a gain margin.
      - minor
-     - The loop bench prints the gain margin, and conveyor_gain_margin holds 6 dB or more
-       at every input it runs: 8.7 dB worst (ss_cold, 0 uA), 6.17 dB with 4 seeds there.
-     - conveyor_gain_margin
+     - Print the gain margin from the loop bench and give it a row.
+     - with the conveyor change
    * - 46
      - The sign asymmetry of row 40 gives about -45 dBc of distortion at 1 sigma against
        the -50 dBc stretch row (hand estimate).
@@ -551,8 +543,3 @@ and start-up and calibration at ss_cold in 33 cycles. Not run: mismatch
 through the project's halves and xfer benches, the loop with seeds at the
 other corners, regloop, noise, cal away from ss_cold, and the step test
 at other corners.
-
-The reworked conveyor is in the design now. Its hand-over moved to +1.05
-to +1.35 uA with the smaller C1, and conveyor_handover_margin reads 53.9 deg
-at ff_cold and +1.1 uA against 55 (pending, one recorded attempt); growing
-C1 back makes ss_hot miss settle_input, so the two conflict.
