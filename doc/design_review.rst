@@ -543,3 +543,84 @@ and start-up and calibration at ss_cold in 33 cycles. Not run: mismatch
 through the project's halves and xfer benches, the loop with seeds at the
 other corners, regloop, noise, cal away from ss_cold, and the step test
 at other corners.
+
+The reworked conveyor was brought up to rows 42 to 45 on its own branch
+(C1 4 pF and C2 2.2 pF for settling, M25 as a unit copy, a gain-margin row,
+the 8-seed transfer as a make target). With the present ladder it read
+function_typical 1.55 % FS at tt against 1.5 (cal bench, schematic), and
+0.33 % FS together with the ladder of section 7, so it waits for that
+ladder and is not in the design.
+
+7 Review of the ladder floor
+============================
+
+The stacked-leg ladder of section 5 was given a 5 uA floor sink at each
+ladder input (MFA and MFB, cascoded on the sign circuit's VCAS) and a
+smaller unit (nfet W48/L1 nf4), so that the lightly loaded ladder no longer
+runs on the class-AB rest current alone. On its branch it meets
+ladder_dnl, ladder_inl, ladder_d_offset, the bandwidth and settling rows at
+the five corners and every cal row at tt. One reviewer read the change with
+the specification and the plan only. It is not in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 47
+     - DNL with mismatch at the 63 to 64 carry, +10 uA, seed 2: 1.12 LSB at ff_hot and
+       1.32 LSB at ss_hot, against 0.8. The W48/L1 unit has 0.50 mV threshold sigma, 0.5 to
+       1.1 % of current at the circuit's gm/Id against the plan's 0.25 %; a network model of
+       the ladder puts the 3-sigma DNL from mismatch at 1.69 LSB.
+     - serious
+     - Size the unit for 0.25 % at the least favourable gm/Id (8 to 16 times the area), and
+       recover speed by other means than a smaller unit. Open.
+     - dc bench at ff_hot and ss_hot, 2 seeds (review), doc/attempts/dnl-1.md
+   * - 48
+     - The floor makes the ladders' errors count more: the same seed with the floor sinks
+       off reads 0.75 LSB instead of 1.12, and at +20 uA without mismatch the 63 to 64 step
+       is +0.74 LSB with the floor and +0.30 without.
+     - serious
+     - Remove the floor or cut it to 1 to 2 uA, and add a DNL row at the heavy ladder's
+       largest current. Open.
+     - dc sweeps with and without the floor (review decks)
+   * - 49
+     - The floor sink keeps 31 mV above saturation at ff_hot, and the light ladder's bit-0
+       switch 5 to 20 mV, against the 50 mV rule.
+     - minor
+     - A floor sink nearer W/L 1 and a wider cascode; V_S or V(L) for the switch. Open.
+     - operating points at ff_hot (review)
+   * - 50
+     - The dc bench falls back to gmin stepping at 34 to 54 points a run (codes below about
+       60 at +10 uA, sweeping down or up), 6.5 to 8.7 CPU-minutes a run, about 300 for CI.
+     - serious
+     - Not found yet. Taking the held trim before any op (now in the dc bench) cured the
+       first point; more Newton iterations (itl2 up to 1000) did not cure the rest.
+     - dc bench at tt (build/signoff/int_dc2), decks outside the repository
+   * - 51
+     - The floors' own mismatch adds 0.27 to 0.39 uA at 3 sigma to the offset before trim
+       (0.41 to 0.43 uA measured), which the plan does not budget; after calibration the
+       offset at every code stays 0.032 to 0.037 uA.
+     - minor
+     - Budget it with the floor, if the floor stays.
+     - dc bench offset rows (review)
+   * - 52
+     - The settle bench changes only the sign at full scale, so the magnitude bits, V_G and
+       the switch drivers are not stepped; a magnitude step settled within 0.07 LSB at tt.
+     - minor
+     - Add a magnitude step to the settle bench. Open.
+     - review deck at tt
+
+The reviewer found no fault in V(L) at the largest current (0.458 V at
+ff_hot), the headroom of the floors, switches and V_G regulator at ss_cold,
+start-up at ss_cold with the 10 us ramp and the 1.40 V hold, the VCAS dip at
+a sign change (49 mV, settled), trapezoidal against gear integration on the
+settle bench at tt (0.026 and 0.057 LSB with gear against 0.089 and 0.100),
+and the supply current (125.9 uA at ss_cold, 132.9 uA at tt). Not run: the
+ladder bench with seeds, bw, halves, rin, regloop, loop, noise and xfer,
+settle away from tt, gear on the cal bench, a 1 ms supply ramp, and dc at
+tt, ss_cold or ff_cold or with more than 2 seeds.

@@ -165,6 +165,19 @@ repeated on this commit. Those under "Whole core" name their runs.
   sim at each corner, and the CI run of commit c91e253), each loop
   starting at 0 deg with 95 to 108 dB of DC gain. scripts/measure.py
   refuses a loop whose phase does not start near 0 deg.
+- **The regulation loops rang at 12 to 22 MHz with fast devices and high
+  passives** (make crossings, doc/crossings.md, ff_cold_high: -9.4 deg, and
+  an output ripple up to 87 nA in the cal run). Cause: above reg_amp's RZ/CC
+  zero the loop gain levels off at about gm(M1) RZ, which was near 0.73 with
+  RZ at 100 kohm, so the loop crossed unity again at 14 to 23 MHz. The
+  10-points-a-decade grid of the regloop bench read that crossing 15 deg too
+  kindly. Fix: RZ 110 to 44 um (about 40 kohm), the shelf 10 dB below unity
+  at every corner and crossing; regulation margin 54.7 deg worst (ff_hot) at
+  the five corners and 55.3 deg or more at the nine crossings, ripple below
+  1 nA at ff_cold_high. The bench reads 40 points a decade and refuses a
+  crossing whose neighbouring points differ by more than 30 deg. A larger CC
+  (25 um) gave phase back but made settle_input miss at ss_hot (0.90 LSB),
+  so CC stays at 22 um. doc/crossings.md was made before this fix.
 - **The conveyor loop was read from a loop gain that started at -180 deg**
   (loop bench, schematic, tt). Opened at xconv's SENSE pin, the loop gain
   at 1 mHz was -3.7e4 at -20 uA and -1.4e4 at zero input, and its phase
