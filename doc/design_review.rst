@@ -547,9 +547,10 @@ at other corners.
 The reworked conveyor was brought up to rows 42 to 45 on its own branch
 (C1 4 pF and C2 2.2 pF for settling, M25 as a unit copy, a gain-margin row,
 the 8-seed transfer as a make target). With the present ladder it read
-function_typical 1.55 % FS at tt against 1.5 (cal bench, schematic), and
-0.33 % FS together with the ladder of section 7, so it waits for that
-ladder and is not in the design.
+function_typical 1.55 % FS at tt against 1.5, and 0.33 % FS together with
+the ladder of section 7 (cal bench at tt, schematic, on main with the
+conveyor merged and on an integration of both branches outside main), so it
+waits for that ladder and is not in the design.
 
 7 Review of the ladder floor
 ============================

@@ -114,7 +114,8 @@ grows with mismatch. A ladder with stacked legs and a 5 uA floor at each
 input meets the ladder rows and the speed rows, and a reworked conveyor
 meets halves_gain, but the ladder misses DNL with mismatch and makes the dc
 bench fall back to gmin stepping, and the conveyor alone raises
-function_typical to 1.55 % FS, so both stay on their branches
+function_typical to 1.55 % FS (cal bench at tt, schematic), so both stay
+on their branches
 (doc/design_review.rst, sections 6 and 7). The regulation loops were
 reworked after the crossings of the specification's ranges (`make
 crossings`, doc/crossings.md, run before that fix) showed them ringing with

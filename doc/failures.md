@@ -173,8 +173,10 @@ repeated on this commit. Those under "Whole core" name their runs.
   10-points-a-decade grid of the regloop bench read that crossing 15 deg too
   kindly. Fix: RZ 110 to 44 um (about 40 kohm), the shelf 10 dB below unity
   at every corner and crossing; regulation margin 54.7 deg worst (ff_hot) at
-  the five corners and 55.3 deg or more at the nine crossings, ripple below
-  1 nA at ff_cold_high. The bench reads 40 points a decade and refuses a
+  the five corners in the CI run of commit 6fcfd39, and 55.3 deg or more at
+  the nine crossings and an output ripple below 1 nA in the cal run at
+  ff_cold_high (signoff sim with crossings/ampladd_crossings.toml on the
+  commit of the fix, schematic). The bench reads 40 points a decade and refuses a
   crossing whose neighbouring points differ by more than 30 deg. A larger CC
   (25 um) gave phase back but made settle_input miss at ss_hot (0.90 LSB),
   so CC stays at 22 um. doc/crossings.md was made before this fix.
@@ -243,3 +245,21 @@ repeated on this commit. Those under "Whole core" name their runs.
   400; timings taken on this shared machine varied by a factor of 2 or more
   between runs of one deck, so the comparison is made on ngspice's
   iteration count. The dc bench keeps whole steps from 127 down.
+- **The dc bench's +10 uA sweeps fell back to gmin stepping at every
+  point** (dc bench at tt on the stacked ladder with its floor, schematic,
+  an integration of that branch outside main). Cause: each held-trim sweep
+  took an op with the trim still cleared before it set the kept trim, so
+  the op did not converge from the kept trim's nodeset, and a sweep after
+  an op that needed gmin stepping falls back at every point. Fix: the held
+  trim is set before any op; the sweep's first point then converges from
+  its nodeset. Main's ladder gave the same figures with no fallback (dc at
+  tt, build/signoff/dc_main). With the floored ladder 25 to 37 points of
+  the low codes still fall back (design review, row 50).
+- **The reworked conveyor raised function_typical to 1.55 % FS** (cal bench,
+  tt, schematic, main with the conveyor merged, build/signoff/cal_conv),
+  against 1.5 (1.09 before). Cause not separated: the conveyor's reviewer found
+  the worst transfer points at codes +-64 and +-20 uA, where the present
+  ladder's carry error sits, and the tied, held and restart segments of the
+  same run read 0.13 to 0.24 % FS. Fix: the merge was reverted; with the stacked
+  ladder of design review section 7 the same bench read 0.33 % FS (an
+  integration of both branches outside main), so the conveyor waits for it.
