@@ -76,7 +76,7 @@ $(BUILD)/rtl/tb_weight.vvp: rtl/cal_fsm.sv tests/rtl/tb_weight.sv
 	iverilog -g2012 -o $@ $^
 
 # Whole multiplier at typical
-main: all
+main: $(VENV)/ready all
 	signoff sim signoff/ampladd.toml cal --corner tt --samples 0
 
 # Whole multiplier through a 1 ms supply ramp at typical, run by hand and
@@ -85,7 +85,7 @@ RAMP_RUN := $(BUILD)/signoff/cal_ramp_1ms
 
 # signoff sim exits non-zero when a row misses, so the record step checks
 # for the figures themselves.
-ramp_1ms: all
+ramp_1ms: $(VENV)/ready all
 	-signoff sim signoff/ampladd.toml cal --corner tt --samples 0 --at vdd_ramp=1e-3 --out $(RAMP_RUN)
 	$(MAKE) ramp_record
 
@@ -118,7 +118,7 @@ CROSS_ROUT     := ss_cold_low,ff_hot_lv
 CROSS_CAL      := ff_cold_high
 CROSS_SIM      := signoff sim $(CROSS_CONFIG) --samples 0 -j 2
 
-crossings: all
+crossings: $(VENV)/ready all
 	$(MAKE) -j1 crossings_blocks crossings_rout crossings_cal
 	$(MAKE) crossings_record
 
@@ -136,8 +136,18 @@ crossings_record:
 	python3 -m scripts.crossings $(CROSS_CONFIG) doc/crossings.md \
 	  $(CROSS_RUN)/blocks $(CROSS_RUN)/rout $(CROSS_RUN)/cal --readings crossings/readings.toml
 
-# Everything that CI runs
-test: all
+# Python environment of requirements.txt, made when missing
+VENV := $(BUILD)/venv
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Everything that CI runs, with the environment's python3 first on PATH
+test main crossings ramp_1ms: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+test: $(VENV)/ready all
 	python3 -m pytest -q tests; status=$$?; [ $$status -eq 0 ]
 	$(MAKE) rounding weight
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -163,6 +163,8 @@ bpins pins 0 v=(v(xdut.SGN) > {vdd/2} ? -1 : 1) * (64 * (v(xdut.D6) > {vdd/2}) +
 + 16 * (v(xdut.D4) > {vdd/2}) + 8 * (v(xdut.D3) > {vdd/2}) + 4 * (v(xdut.D2) > {vdd/2}) +
 + 2 * (v(xdut.D1) > {vdd/2}) + (v(xdut.D0) > {vdd/2}))
 
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -68,6 +68,7 @@ rload IOUT nload 1k
 cload IOUT 0 2p
 vload nload 0 dc 0.8
 
+.option klu
 .include nodeset.spice
 
 * @CONTROL@

@@ -1,8 +1,12 @@
-* settle: output settling after full-scale code changes and input steps
+* settle: output settling after weight changes and input steps
 * ---------------------------------------------------------------------------
 * settle.sp   Output settling of the core, code and input steps
 * ---------------------------------------------------------------------------
-.include spice/ampladd_core.spice
+* Run by scripts/start_bench.py once per state, each from a nodeset of its
+* own op. The +20 uA state at code +127 runs the transient and the code
+* sweep that gives the settled values, the other two give the settled
+* values at code -127 and at -20 uA.
+.include $ROOT/spice/ampladd_core.spice
 
 xcore VDD 0 IIN VCM IREF IOUT CLK CAL SGN D6 D5 D4 D3 D2 D1 D0
 + TS T3 T2 T1 T0 HS CMPO BIAS_OK ampladd_core
@@ -13,23 +17,54 @@ iref  VDD IREF dc 10u
 rref  VDD IREF 10meg
 cref  VDD IREF 0.5p
 
-* sensor Norton, 1 Mohm returned to VCM, 100 ns edges: +20 uA, -20 uA at
-* 40 us, +20 uA at 70 us
-isens 0 IIN pwl(0 20u 40u 20u 40.1u -20u 70u -20u 70.1u 20u)
+* sensor Norton, 1 Mohm returned to VCM, 100 ns edges: -20 uA at 80 us,
+* +20 uA at 88 us
+isens 0 IIN dc 20u pwl(0 20u 80u 20u 80.1u -20u 88u -20u 88.1u 20u)
 rsens IIN VCM 1meg
 csens IIN 0 2p
 
-* weight: -127, +127 at 10 us, -127 at 100 us
-vsgn  sgn_drive 0 pwl(0 {vdd} 10u {vdd} 10.005u 0 100u 0 100.005u {vdd})
-vmag  mag_drive 0 dc {vdd}
+* ---------------------------------------------------------------------------
+* Weight, one change every 8 us
+* ---------------------------------------------------------------------------
+* Magnitude 127, 63, 64 (carry up), 63 (carry down), 1, 127, 0, 127, and
+* the sign to -127 at 64 us and back at 72 us. The DC values are the ops'.
+vcode code 0 dc 127 pwl(0 127 8u 127 8.001u 63 16u 63 16.001u 64 24u 64 24.001u 63
++ 32u 63 32.001u 1 40u 1 40.001u 127 48u 127 48.001u 0 56u 0 56.001u 127)
+vsgn  sgn_raw 0 dc 0 pwl(0 0 64u 0 64.001u {vdd} 72u {vdd} 72.001u 0)
+
+* Pins decoded from the code. Each drive passes 100 ohm into 22 pF, which
+* gives the pins' 5 ns edges, then 100 ohm to the pin.
+bd6   d6_raw  0 v={vdd}*(floor(v(code)/64+1e-6)-2*floor(v(code)/128+1e-6))
+bd5   d5_raw  0 v={vdd}*(floor(v(code)/32+1e-6)-2*floor(v(code)/64+1e-6))
+bd4   d4_raw  0 v={vdd}*(floor(v(code)/16+1e-6)-2*floor(v(code)/32+1e-6))
+bd3   d3_raw  0 v={vdd}*(floor(v(code)/8+1e-6)-2*floor(v(code)/16+1e-6))
+bd2   d2_raw  0 v={vdd}*(floor(v(code)/4+1e-6)-2*floor(v(code)/8+1e-6))
+bd1   d1_raw  0 v={vdd}*(floor(v(code)/2+1e-6)-2*floor(v(code)/4+1e-6))
+bd0   d0_raw  0 v={vdd}*(floor(v(code)+1e-6)-2*floor(v(code)/2+1e-6))
+rsg_e sgn_raw sgn_drive 100
+rd6_e d6_raw  d6_drive  100
+rd5_e d5_raw  d5_drive  100
+rd4_e d4_raw  d4_drive  100
+rd3_e d3_raw  d3_drive  100
+rd2_e d2_raw  d2_drive  100
+rd1_e d1_raw  d1_drive  100
+rd0_e d0_raw  d0_drive  100
+csg_e sgn_drive 0 22p
+cd6_e d6_drive  0 22p
+cd5_e d5_drive  0 22p
+cd4_e d4_drive  0 22p
+cd3_e d3_drive  0 22p
+cd2_e d2_drive  0 22p
+cd1_e d1_drive  0 22p
+cd0_e d0_drive  0 22p
 rsgn  sgn_drive SGN 100
-rd6   mag_drive D6  100
-rd5   mag_drive D5  100
-rd4   mag_drive D4  100
-rd3   mag_drive D3  100
-rd2   mag_drive D2  100
-rd1   mag_drive D1  100
-rd0   mag_drive D0  100
+rd6   d6_drive  D6  100
+rd5   d5_drive  D5  100
+rd4   d4_drive  D4  100
+rd3   d3_drive  D3  100
+rd2   d2_drive  D2  100
+rd1   d1_drive  D1  100
+rd0   d0_drive  D0  100
 
 * trim cleared, calibration off, clock low
 vlow  low_drive 0 dc 0
@@ -47,29 +82,51 @@ rload IOUT nload 1k
 cload IOUT nload 2p
 vload nload 0 dc 0.8
 
-.control
-save i(vload)
-tran 10n 130u 0 50n
+.option klu
 
-* Each step is read 2 us after its edge against the mean of the last
-* 1 us of its 30 us hold. The sign change leaves a tail of about 0.6 LSB
-* that decays over some 10 us, so a shorter hold reads too little.
-let lsb = 78.125n
-meas tran code_up_at     find i(vload) at=12.005u
-meas tran code_up_end    avg  i(vload) from=39u to=40u
-meas tran input_down_at  find i(vload) at=42.1u
-meas tran input_down_end avg  i(vload) from=69u to=70u
-meas tran input_up_at    find i(vload) at=72.1u
-meas tran input_up_end   avg  i(vload) from=99u to=100u
-meas tran code_down_at   find i(vload) at=102.005u
-meas tran code_down_end  avg  i(vload) from=129u to=130u
-let code_up   = abs(code_up_at - code_up_end) / lsb
-let code_down = abs(code_down_at - code_down_end) / lsb
-let input_up   = abs(input_up_at - input_up_end) / lsb
-let input_down = abs(input_down_at - input_down_end) / lsb
-let settle_code  = (code_up ge code_down) * code_up + (code_up lt code_down) * code_down
-let settle_input = (input_up ge input_down) * input_up + (input_up lt input_down) * input_down
-echo "settle_code_lsb = $&settle_code"
-echo "settle_input_lsb = $&settle_input"
+.control
+set num_threads=1
+* @STATE@
+if $state eq 0
+  * settled values at +20 uA, codes 127 down to 0, swept before the
+  * transient because a sweep after it falls back to gmin stepping at every
+  * point
+  dc vcode 127 0 -1
+  let iout = i(vload)
+  echo "code iout" > settle_sweep.txt
+  let index = 0
+  while index lt length(iout)
+    let code = 127 - index
+    let value = iout[index]
+    echo "$&code $&value" >> settle_sweep.txt
+    let index = index + 1
+  end
+
+  save i(vload)
+  tran 10n 91u 0 50n
+
+  * each change read 2 us after its edge
+  meas tran to_63      find i(vload) at=10.001u
+  meas tran carry_up   find i(vload) at=18.001u
+  meas tran carry_down find i(vload) at=26.001u
+  meas tran to_one     find i(vload) at=34.001u
+  meas tran one_full   find i(vload) at=42.001u
+  meas tran to_zero    find i(vload) at=50.001u
+  meas tran zero_full  find i(vload) at=58.001u
+  meas tran sign_down  find i(vload) at=66.001u
+  meas tran sign_up    find i(vload) at=74.001u
+  meas tran input_down find i(vload) at=82.1u
+  meas tran input_up   find i(vload) at=90.1u
+  echo "step iout" > settle_steps.txt
+  foreach step to_63 carry_up carry_down to_one one_full to_zero zero_full sign_down sign_up input_down input_up
+    let value = $step
+    echo "$step $&value" >> settle_steps.txt
+  end
+else
+  op
+  let value = i(vload)
+  echo "state iout" > settle_state{$state}.txt
+  echo "$state $&value" >> settle_state{$state}.txt
+end
 .endc
 .end

@@ -598,6 +598,75 @@ def bench_regloop(folder):
     emit("pm_deg", min(rows)[0])
 
 
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+# each reading 2 us after a change, and the settled state it is held to:
+# a code of the +20 uA sweep, or the op of another state
+SETTLE_STEPS = {
+    "to_63": ("magnitude", 63), "carry_up": ("magnitude", 64), "carry_down": ("magnitude", 63),
+    "to_one": ("magnitude", 1), "one_full": ("magnitude", 127), "to_zero": ("magnitude", 0),
+    "zero_full": ("magnitude", 127), "sign_down": ("sign", "state1"), "sign_up": ("sign", 127),
+    "input_down": ("input", "state2"), "input_up": ("input", 127),
+}
+
+
+def read_named(path, header):
+    """Lines of 'name value' after a header line, as a dict."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such bench output")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0] != header:
+        raise MeasureError(f"{path}: no '{' '.join(header)}' header")
+    values = {}
+    for line in lines[1:]:
+        try:
+            name, value = line[0], float(line[-1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}: unparsed line '{' '.join(line)}'") from None
+        if len(line) != len(header) or not math.isfinite(value):
+            raise MeasureError(f"{path}: unparsed line '{' '.join(line)}'")
+        values[name] = value
+    return values
+
+
+def settle_errors(steps, sweep, states):
+    """Worst error in LSB of each kind of change against its settled value."""
+    missing = sorted(set(SETTLE_STEPS) - set(steps))
+    if missing:
+        raise MeasureError(f"settle: no reading of {missing}")
+    worst = {"magnitude": 0.0, "sign": 0.0, "input": 0.0}
+    for step, (kind, target) in SETTLE_STEPS.items():
+        if isinstance(target, int):
+            if target not in sweep:
+                raise MeasureError(f"settle: code {target} not in the sweep")
+            settled = sweep[target]
+        else:
+            if target not in states:
+                raise MeasureError(f"settle: no op of {target}")
+            settled = states[target]
+        worst[kind] = max(worst[kind], abs(steps[step] - settled) / LSB_10UA_A)
+    return worst
+
+
+def bench_settle(folder):
+    steps = read_named(os.path.join(folder, "settle_steps.txt"), ["step", "iout"])
+    sweep = {round(float(code)): value for code, value in
+             read_named(os.path.join(folder, "settle_sweep.txt"), ["code", "iout"]).items()}
+    states = {}
+    for index in (1, 2):
+        table = read_named(os.path.join(folder, f"settle_state{index}.txt"), ["state", "iout"])
+        if list(table) != [str(index)]:
+            raise MeasureError(f"settle_state{index}.txt: not the op of state {index}")
+        states[f"state{index}"] = table[str(index)]
+    worst = settle_errors(steps, sweep, states)
+    emit("settle_magnitude_lsb", worst["magnitude"])
+    emit("settle_code_lsb", worst["sign"])
+    emit("settle_input_lsb", worst["input"])
+
+
 BENCHES = {
     "dc": bench_dc,
     "xfer": bench_xfer,
@@ -608,6 +677,7 @@ BENCHES = {
     "regloop": bench_regloop,
     "supply": bench_supply,
     "newton": bench_newton,
+    "settle": bench_settle,
 }
 
 

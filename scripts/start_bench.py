@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # start_bench.py   Whole-core sweeps started from nodesets
 # ---------------------------------------------------------------------------
-"""The xfer and rout benches, run by signoff as command benches once per
+"""The xfer, rout and settle benches, run by signoff as command benches once per
 corner, sample and variant.  Each bench deck holds the circuit and the
 control of one state (sign and input); this script runs it once per state:
 
@@ -24,8 +24,9 @@ from scripts import dc_bench, measure
 STATES = {
     "rout": [(0, "20u"), (0, "-20u"), (1, "20u"), (1, "-20u")],
     "xfer": [(0, "0"), (1, "0")],
+    "settle": [(0, "20u"), (1, "20u"), (0, "-20u")],
 }
-DECKS = {"rout": "benches/rout.sp", "xfer": "benches/xfer.sp"}
+DECKS = {"rout": "benches/rout.sp", "xfer": "benches/xfer.sp", "settle": "benches/settle.sp"}
 CONTROL_START = ".control"
 STATE_MARK = "* @STATE@"
 
@@ -84,7 +85,8 @@ def run(folder, bench):
         dc_bench.nodeset(os.path.join(folder, f"nodes_{index}.txt"),
                          os.path.join(folder, f"nodeset_{index}.spice"))
         body = (head + f".include nodeset_{index}.spice\n"
-                + control.replace(STATE_MARK, "\n".join(state_lines(sign, current, high))))
+                + control.replace(STATE_MARK, "\n".join([f"set state = {index}"]
+                                                         + state_lines(sign, current, high))))
         with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
             handle.write(body)
         dc_bench.ngspice(folder, os.path.join(folder, f"{name}.sp"), f"{name}.log")
