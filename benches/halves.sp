@@ -37,8 +37,7 @@ foreach sign 0 1
   save @m.xconv.xmp0.msky130_fd_pr__pfet_01v8[id] @m.xconv.xmp1.msky130_fd_pr__pfet_01v8[id]
   save @m.xconv.xmp2.msky130_fd_pr__pfet_01v8[id]
   save @m.xconv.xmhn.msky130_fd_pr__nfet_01v8[id]
-  save @m.xconv.xmhp0.msky130_fd_pr__nfet_01v8[id] @m.xconv.xmhp1.msky130_fd_pr__nfet_01v8[id]
-  save @m.xconv.xmhp2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xconv.xmho.msky130_fd_pr__nfet_01v8[id]
   alter @isens[pwl] = [ 0 0 50u 0 51u 20u 100u 20u 101u -20u 150u -20u ]
   tran 0.1u 150u
 
@@ -48,9 +47,7 @@ foreach sign 0 1
   let pull = pull + @m.xconv.xmp1.msky130_fd_pr__pfet_01v8[id]
   let pull = pull + @m.xconv.xmp2.msky130_fd_pr__pfet_01v8[id]
   let half_n = @m.xconv.xmhn.msky130_fd_pr__nfet_01v8[id]
-  let half_p = @m.xconv.xmhp0.msky130_fd_pr__nfet_01v8[id]
-  let half_p = half_p + @m.xconv.xmhp1.msky130_fd_pr__nfet_01v8[id]
-  let half_p = half_p + @m.xconv.xmhp2.msky130_fd_pr__nfet_01v8[id]
+  let half_p = @m.xconv.xmho.msky130_fd_pr__nfet_01v8[id]
   let push_pull = push - pull
   let halves = half_n - half_p
 

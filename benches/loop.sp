@@ -1,6 +1,6 @@
 * loop: conveyor loop gain by Tian's method at the X pin of in_steer
 * ---------------------------------------------------------------------------
-* loop.sp   Conveyor phase margin at -20, 0 and +20 uA
+* loop.sp   Conveyor loop phase and gain margins
 * ---------------------------------------------------------------------------
 * The loop is opened at the X pin of in_steer (build/bench/ampladd_core_loop.spice),
 * which both return paths pass. One runs through the T-switch and XMS4 to

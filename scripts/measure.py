@@ -569,6 +569,41 @@ def bench_loop(folder):
     emit("pm_deg", margin)
 
 
+def gain_margin_db(freq, loop_gain):
+    """Smallest gain margin over the crossings of the loop phase through an odd
+    multiple of 180 deg, and the frequency of that crossing."""
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain)
+    if np.any(loop_gain == 0):
+        raise MeasureError("loop gain is zero inside the sweep")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    magnitude_db = 20 * np.log10(np.abs(loop_gain))
+
+    # A crossing where the loop gain is still above one gives a negative
+    # margin, so a conditionally stable loop fails.
+    turn = np.floor((phase + 180.0) / 360.0)
+    worst = None
+    for k in np.nonzero(turn[:-1] != turn[1:])[0] + 1:
+        level = 360.0 * max(turn[k - 1], turn[k]) - 180.0
+        share = (level - phase[k - 1]) / (phase[k] - phase[k - 1])
+        x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
+        crossing = 10 ** (x0 + share * (x1 - x0))
+        margin = -(magnitude_db[k - 1] + share * (magnitude_db[k] - magnitude_db[k - 1]))
+        if worst is None or margin < worst[0]:
+            worst = (margin, crossing)
+    if worst is None:
+        raise MeasureError("loop phase never reaches -180 deg inside the sweep; "
+                           "the gain margin cannot be read")
+    return worst
+
+
+def bench_loop_gain(folder):
+    freq, loop_gain = read_loop_gain(os.path.join(folder, "loop_v.txt"), os.path.join(folder, "loop_i.txt"))
+    require_dc_start(loop_gain)
+    margin, _ = gain_margin_db(freq, loop_gain)
+    emit("gm_db", margin)
+
+
 REGLOOP_NODES  = ("sa", "sb", "da", "db")
 REGLOOP_CODES  = (1, 127)
 REGLOOP_INPUTS = (0, 20)          # uA
@@ -605,6 +640,7 @@ BENCHES = {
     "rout": bench_rout,
     "bw": bench_bw,
     "loop": bench_loop,
+    "loop_gain": bench_loop_gain,
     "regloop": bench_regloop,
     "supply": bench_supply,
     "newton": bench_newton,
