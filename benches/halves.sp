@@ -25,6 +25,7 @@ edb D_B 0 VS 0 1
 .control
 set offsets = ( )
 set errors = ( )
+set copies = ( )
 
 * The input is stepped in a transient, 0, +20 and -20 uA for 50 us each,
 * and read at the end of each step. In a .dc the -20 uA point at ff_hot
@@ -51,7 +52,7 @@ foreach sign 0 1
   let push_pull = push - pull
   let halves = half_n - half_p
 
-  linearize push_pull halves
+  linearize push_pull halves push pull half_n half_p
   if length(time) = 1501
     let push_pull_zero = push_pull[495]
     let push_pull_high = push_pull[995]
@@ -79,6 +80,15 @@ foreach sign 0 1
       let low = abs(halves_low - push_pull_low - error_zero) / 20u * 100
       set offsets = ( $offsets $&offset )
       set errors = ( $errors $&low $&high )
+
+      * each copy's own gain, signed, from zero input to its full side
+      if $sign = 0
+        let hn_gain = ((half_n[995] - half_n[495]) / (push[995] - push[495]) - 1) * 100
+        let hp_gain = ((half_p[1495] - half_p[495]) / (pull[1495] - pull[495]) - 1) * 100
+        set hn_copy = $&hn_gain
+        set hp_copy = $&hp_gain
+        set copies = ( hn hp )
+      end
     end
   else
     echo "error: transient at sign $sign stopped early"
@@ -92,7 +102,13 @@ let count = 0
 foreach value $errors
   let count = count + 1
 end
-if count = 4
+let copy_count = 0
+foreach value $copies
+  let copy_count = copy_count + 1
+end
+if count = 4 and copy_count = 2
+  echo "hn_gain_pct = $hn_copy"
+  echo "hp_gain_pct = $hp_copy"
   let worst = 0
   foreach value $offsets
     if $value > worst
