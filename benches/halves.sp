@@ -25,6 +25,7 @@ edb D_B 0 VS 0 1
 .control
 set offsets = ( )
 set errors = ( )
+set copies = ( )
 
 * The input is stepped in a transient, 0, +20 and -20 uA for 50 us each,
 * and read at the end of each step. In a .dc the -20 uA point at ff_hot
@@ -37,8 +38,7 @@ foreach sign 0 1
   save @m.xconv.xmp0.msky130_fd_pr__pfet_01v8[id] @m.xconv.xmp1.msky130_fd_pr__pfet_01v8[id]
   save @m.xconv.xmp2.msky130_fd_pr__pfet_01v8[id]
   save @m.xconv.xmhn.msky130_fd_pr__nfet_01v8[id]
-  save @m.xconv.xmhp0.msky130_fd_pr__nfet_01v8[id] @m.xconv.xmhp1.msky130_fd_pr__nfet_01v8[id]
-  save @m.xconv.xmhp2.msky130_fd_pr__nfet_01v8[id]
+  save @m.xconv.xmho.msky130_fd_pr__nfet_01v8[id]
   alter @isens[pwl] = [ 0 0 50u 0 51u 20u 100u 20u 101u -20u 150u -20u ]
   tran 0.1u 150u
 
@@ -48,13 +48,11 @@ foreach sign 0 1
   let pull = pull + @m.xconv.xmp1.msky130_fd_pr__pfet_01v8[id]
   let pull = pull + @m.xconv.xmp2.msky130_fd_pr__pfet_01v8[id]
   let half_n = @m.xconv.xmhn.msky130_fd_pr__nfet_01v8[id]
-  let half_p = @m.xconv.xmhp0.msky130_fd_pr__nfet_01v8[id]
-  let half_p = half_p + @m.xconv.xmhp1.msky130_fd_pr__nfet_01v8[id]
-  let half_p = half_p + @m.xconv.xmhp2.msky130_fd_pr__nfet_01v8[id]
+  let half_p = @m.xconv.xmho.msky130_fd_pr__nfet_01v8[id]
   let push_pull = push - pull
   let halves = half_n - half_p
 
-  linearize push_pull halves
+  linearize push_pull halves push pull half_n half_p
   if length(time) = 1501
     let push_pull_zero = push_pull[495]
     let push_pull_high = push_pull[995]
@@ -82,6 +80,15 @@ foreach sign 0 1
       let low = abs(halves_low - push_pull_low - error_zero) / 20u * 100
       set offsets = ( $offsets $&offset )
       set errors = ( $errors $&low $&high )
+
+      * each copy's own gain, signed, from zero input to its full side
+      if $sign = 0
+        let hn_gain = ((half_n[995] - half_n[495]) / (push[995] - push[495]) - 1) * 100
+        let hp_gain = ((half_p[1495] - half_p[495]) / (pull[1495] - pull[495]) - 1) * 100
+        set hn_copy = $&hn_gain
+        set hp_copy = $&hp_gain
+        set copies = ( hn hp )
+      end
     end
   else
     echo "error: transient at sign $sign stopped early"
@@ -95,7 +102,13 @@ let count = 0
 foreach value $errors
   let count = count + 1
 end
-if count = 4
+let copy_count = 0
+foreach value $copies
+  let copy_count = copy_count + 1
+end
+if count = 4 and copy_count = 2
+  echo "hn_gain_pct = $hn_copy"
+  echo "hp_gain_pct = $hp_copy"
   let worst = 0
   foreach value $offsets
     if $value > worst
