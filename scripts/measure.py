@@ -598,6 +598,38 @@ def bench_regloop(folder):
     emit("pm_deg", min(rows)[0])
 
 
+# ---------------------------------------------------------------------------
+# Summing paths
+# ---------------------------------------------------------------------------
+
+def copy_gain(source, copy):
+    """Gain of a current copy over the test step, first point to last."""
+    source = np.asarray(source, dtype=float)
+    copy = np.asarray(copy, dtype=float)
+    if source.size < 2 or source.size != copy.size:
+        raise MeasureError("a copy gain needs two or more matching points")
+    step = source[-1] - source[0]
+    if abs(step) < 1e-6:
+        raise MeasureError(f"test step of {step:.3g} A does not move the source")
+    return float((copy[-1] - copy[0]) / step)
+
+
+def gain_error_pct(gain):
+    return (gain - 1.0) * 100.0
+
+
+def bench_paths(folder):
+    # ngspice gives both the PMOS and the NMOS drain currents as positive
+    # magnitudes here. IOUT is positive out of the pin, so path A raises it
+    # and path B lowers it.
+    path_a = read_table(os.path.join(folder, "paths_a.txt"), ["source", "copy", "iout"])
+    path_b = read_table(os.path.join(folder, "paths_b.txt"), ["source", "copy", "turned", "iout"])
+    emit("path_a_copy_pct", gain_error_pct(copy_gain(path_a["source"], path_a["copy"])))
+    emit("path_a_pct", gain_error_pct(copy_gain(path_a["source"], path_a["iout"])))
+    emit("path_b_copy_pct", gain_error_pct(copy_gain(path_b["source"], path_b["copy"])))
+    emit("path_b_turn_pct", gain_error_pct(copy_gain(path_b["copy"], path_b["turned"])))
+    emit("path_b_pct", gain_error_pct(copy_gain(path_b["source"], -path_b["iout"])))
+
 BENCHES = {
     "dc": bench_dc,
     "xfer": bench_xfer,
@@ -608,6 +640,7 @@ BENCHES = {
     "regloop": bench_regloop,
     "supply": bench_supply,
     "newton": bench_newton,
+    "paths": bench_paths,
 }
 
 

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # start_bench.py   Whole-core sweeps started from nodesets
 # ---------------------------------------------------------------------------
-"""The xfer and rout benches, run by signoff as command benches once per
+"""The xfer, rout and paths benches, run by signoff as command benches once per
 corner, sample and variant.  Each bench deck holds the circuit and the
 control of one state (sign and input); this script runs it once per state:
 
@@ -24,8 +24,9 @@ from scripts import dc_bench, measure
 STATES = {
     "rout": [(0, "20u"), (0, "-20u"), (1, "20u"), (1, "-20u")],
     "xfer": [(0, "0"), (1, "0")],
+    "paths": [(0, "0")],
 }
-DECKS = {"rout": "benches/rout.sp", "xfer": "benches/xfer.sp"}
+DECKS = {"rout": "benches/rout.sp", "xfer": "benches/xfer.sp", "paths": "benches/paths.sp"}
 CONTROL_START = ".control"
 STATE_MARK = "* @STATE@"
 

@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=IB_SUM}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {1 uA into the VCP stack} 40 260 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MBP1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MBP1 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l31 sig_type=std_logic lab=NP1}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l32 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=VDD}
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} -20 1540 0 0 {name=l62 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l63 sig_type=std_logic lab=NN1}
 C {devices/lab_pin.sym} 20 1540 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {NMOS cascode replica} 40 1580 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MBN2 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MBN2 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 0 {name=l67 sig_type=std_logic lab=NN1}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l68 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l69 sig_type=std_logic lab=VSS}
@@ -73,7 +73,7 @@ T {long bottom device, sets Vds of the NMOS mirror} 360 40 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MPS_SA W=60 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 30 0 0 {name=l73 sig_type=std_logic lab=Y_SA}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l74 sig_type=std_logic lab=G_SA}
-C {devices/lab_pin.sym} 660 -30 0 0 {name=l75 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 660 -30 0 0 {name=l75 sig_type=std_logic lab=E_SA}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l76 sig_type=std_logic lab=VDD}
 T {regulated source, W/L 40 for Vsd under 0.2 V at 25 uA, area for copy matching} 680 40 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 220 0 0 {name=MPC_SA W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -100,7 +100,7 @@ T {standing sink 1 uA, S_A and S_B matched, large area} 680 700 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 880 0 0 {name=MPS_SB W=60 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 910 0 0 {name=l100 sig_type=std_logic lab=Y_SB}
 C {devices/lab_pin.sym} 620 880 0 0 {name=l101 sig_type=std_logic lab=G_SB}
-C {devices/lab_pin.sym} 660 850 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 660 850 0 0 {name=l102 sig_type=std_logic lab=E_SB}
 C {devices/lab_pin.sym} 660 880 0 0 {name=l103 sig_type=std_logic lab=VDD}
 T {regulated source, W/L 40 for Vsd under 0.2 V at 25 uA, area for copy matching} 680 920 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 1100 0 0 {name=MPC_SB W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -181,7 +181,7 @@ T {standing sink 2 uA, keeps the dump loop fast} 1000 1580 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MPA W=60 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l181 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l182 sig_type=std_logic lab=G_SA}
-C {devices/lab_pin.sym} 1300 -30 0 0 {name=l183 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 -30 0 0 {name=l183 sig_type=std_logic lab=E_A}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l184 sig_type=std_logic lab=VDD}
 T {copy of the S_A source} 1320 40 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 220 0 0 {name=MPAO W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -199,7 +199,7 @@ T {steering cascode to CMPI} 1320 480 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 660 0 0 {name=MPB W=60 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 690 0 0 {name=l199 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 1260 660 0 0 {name=l200 sig_type=std_logic lab=G_SB}
-C {devices/lab_pin.sym} 1300 630 0 0 {name=l201 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 630 0 0 {name=l201 sig_type=std_logic lab=E_B}
 C {devices/lab_pin.sym} 1300 660 0 0 {name=l202 sig_type=std_logic lab=VDD}
 T {copy of the S_B source} 1320 700 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 880 0 0 {name=MPBC W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -211,7 +211,7 @@ T {cascode, keeps Vsd of the copy equal to the source} 1320 920 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1100 0 0 {name=MNM1 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1070 0 0 {name=l211 sig_type=std_logic lab=NA1}
 C {devices/lab_pin.sym} 1260 1100 0 0 {name=l212 sig_type=std_logic lab=NI}
-C {devices/lab_pin.sym} 1300 1130 0 0 {name=l213 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 1130 0 0 {name=l213 sig_type=std_logic lab=E_N1}
 C {devices/lab_pin.sym} 1300 1100 0 0 {name=l214 sig_type=std_logic lab=VSS}
 T {NMOS mirror input, L 2 for matching} 1320 1140 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1320 0 0 {name=MNMC1 W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -223,7 +223,7 @@ T {mirror input cascode} 1320 1360 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1540 0 0 {name=MNM2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1510 0 0 {name=l223 sig_type=std_logic lab=NA2}
 C {devices/lab_pin.sym} 1260 1540 0 0 {name=l224 sig_type=std_logic lab=NI}
-C {devices/lab_pin.sym} 1300 1570 0 0 {name=l225 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 1570 0 0 {name=l225 sig_type=std_logic lab=E_N2}
 C {devices/lab_pin.sym} 1300 1540 0 0 {name=l226 sig_type=std_logic lab=VSS}
 T {NMOS mirror output} 1320 1580 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNO W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -322,3 +322,33 @@ C {devices/lab_pin.sym} 2220 1100 0 0 {name=l320 sig_type=std_logic lab=CALB}
 C {devices/lab_pin.sym} 2260 1130 0 0 {name=l321 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2260 1100 0 0 {name=l322 sig_type=std_logic lab=VSS}
 T {VCNC off when CAL = 0} 2280 1140 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2560 0 0 0 {name=RSA L=87 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2560 -30 0 0 {name=l325 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2560 30 0 0 {name=l326 sig_type=std_logic lab=E_SA}
+C {devices/lab_pin.sym} 2540 0 0 0 {name=l327 sig_type=std_logic lab=VSS}
+T {degeneration of the S_A source, 5 kohm, wide for matching} 2600 40 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2560 220 0 0 {name=RA L=87 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2560 190 0 0 {name=l328 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2560 250 0 0 {name=l329 sig_type=std_logic lab=E_A}
+C {devices/lab_pin.sym} 2540 220 0 0 {name=l330 sig_type=std_logic lab=VSS}
+T {degeneration of the path A copy, equal to RSA} 2600 260 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2560 440 0 0 {name=RSB L=87 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2560 410 0 0 {name=l331 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2560 470 0 0 {name=l332 sig_type=std_logic lab=E_SB}
+C {devices/lab_pin.sym} 2540 440 0 0 {name=l333 sig_type=std_logic lab=VSS}
+T {degeneration of the S_B source, 5 kohm, wide for matching} 2600 480 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2560 660 0 0 {name=RB L=87 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2560 630 0 0 {name=l334 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2560 690 0 0 {name=l335 sig_type=std_logic lab=E_B}
+C {devices/lab_pin.sym} 2540 660 0 0 {name=l336 sig_type=std_logic lab=VSS}
+T {degeneration of the path B copy, equal to RSB} 2600 700 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2560 880 0 0 {name=RNM1 L=87 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2560 850 0 0 {name=l337 sig_type=std_logic lab=E_N1}
+C {devices/lab_pin.sym} 2560 910 0 0 {name=l338 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2540 880 0 0 {name=l339 sig_type=std_logic lab=VSS}
+T {degeneration of the NMOS mirror input, 5 kohm} 2600 920 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2560 1100 0 0 {name=RNM2 L=87 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2560 1070 0 0 {name=l340 sig_type=std_logic lab=E_N2}
+C {devices/lab_pin.sym} 2560 1130 0 0 {name=l341 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2540 1100 0 0 {name=l342 sig_type=std_logic lab=VSS}
+T {degeneration of the NMOS mirror output, equal to RNM1} 2600 1140 0 0 0.20 0.20 {}
