@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=IB_SUM}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {1 uA into the VCP stack} 40 260 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MBP1 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MBP1 W=1 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l31 sig_type=std_logic lab=NP1}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l32 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=VDD}
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} -20 1540 0 0 {name=l62 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l63 sig_type=std_logic lab=NN1}
 C {devices/lab_pin.sym} 20 1540 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {NMOS cascode replica} 40 1580 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MBN2 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MBN2 W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 0 {name=l67 sig_type=std_logic lab=NN1}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l68 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l69 sig_type=std_logic lab=VSS}
