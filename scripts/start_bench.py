@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # start_bench.py   Whole-core sweeps started from nodesets
 # ---------------------------------------------------------------------------
-"""The xfer, rout and settle benches, run by signoff as command benches once per
+"""The xfer, rout, settle and paths benches, run by signoff as command benches once per
 corner, sample and variant.  Each bench deck holds the circuit and the
 control of one state (sign and input); this script runs it once per state:
 
@@ -25,8 +25,10 @@ STATES = {
     "rout": [(0, "20u"), (0, "-20u"), (1, "20u"), (1, "-20u")],
     "xfer": [(0, "0"), (1, "0")],
     "settle": [(0, "20u"), (1, "20u"), (0, "-20u")],
+    "paths": [(0, "0")],
 }
-DECKS = {"rout": "benches/rout.sp", "xfer": "benches/xfer.sp", "settle": "benches/settle.sp"}
+DECKS = {"rout": "benches/rout.sp", "xfer": "benches/xfer.sp", "settle": "benches/settle.sp",
+         "paths": "benches/paths.sp"}
 CONTROL_START = ".control"
 STATE_MARK = "* @STATE@"
 
