@@ -11,7 +11,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
 .PHONY: all netlists rtl benches test main signoff clean rounding weight ramp_1ms ramp_record \
-        crossings crossings_blocks crossings_rout crossings_cal crossings_record xfer_seeds xfer_seeds_record
+        crossings crossings_blocks crossings_rout crossings_cal crossings_record
 
 all: netlists rtl benches
 
@@ -135,39 +135,6 @@ CROSS_ARGS_cal    := cal --corner $(CROSS_CAL)
 crossings_record:
 	python3 -m scripts.crossings $(CROSS_CONFIG) doc/crossings.md \
 	  $(CROSS_RUN)/blocks $(CROSS_RUN)/rout $(CROSS_RUN)/cal --readings crossings/readings.toml
-
-# Transfer with 8 mismatch seeds at tt and ss_cold, output at 1.1 V as in
-# the row function_corners_mismatch, run by hand and recorded in
-# doc/xfer_seeds.md. It takes about 40 CPU-minutes, too long for the
-# sign-off run.
-XFER_SEEDS_RUN := $(BUILD)/signoff/xfer_seeds
-
-xfer_seeds: all
-	-signoff sim signoff/ampladd.toml xfer --corner tt,ss_cold --samples 8 -j 2 --out $(XFER_SEEDS_RUN)
-	$(MAKE) xfer_seeds_record
-
-xfer_seeds_record:
-	@runs=$$(ls -d $(XFER_SEEDS_RUN)/spec/xfer/*_sample_* 2>/dev/null | wc -l); \
-	test "$$runs" -eq 16 || { echo "xfer_seeds: $$runs seeded runs in $(XFER_SEEDS_RUN), expected 16"; exit 1; }; \
-	for post in $(XFER_SEEDS_RUN)/spec/xfer/*/post.log; do \
-	  grep -q '^error_pct_fs = ' $$post || { echo "xfer_seeds: no figure in $$post"; exit 1; }; \
-	done
-	@{ printf '# Transfer with mismatch seeds\n\n'; \
-	  printf 'Made by make xfer_seeds at commit %s: xfer bench, schematic, tt and\n' "$$(git rev-parse --short HEAD)"; \
-	  printf 'ss_cold, seeds 1 to 8 with the output at 1.1 V (run folder\n'; \
-	  printf '$(XFER_SEEDS_RUN)). The runs without mismatch, at 0.5 and 1.1 V,\n'; \
-	  printf 'are listed as seed 0. error_pct_fs is the largest transfer error less\n'; \
-	  printf 'the zero-input output over codes +-1, +-32, +-64 and +-127 at inputs\n'; \
-	  printf '+-10 and +-20 uA, against 2.0 %% FS. The figures are:\n\n'; \
-	  printf '| Corner | Output (V) | Seed | error_pct_fs (%% FS) |\n|---|---|---|---|\n'; \
-	  for post in $(XFER_SEEDS_RUN)/spec/xfer/*/post.log; do \
-	    run=$$(basename $$(dirname $$post)); \
-	    corner=$$(echo $$run | sed 's/_vout_.*//'); \
-	    vout=$$(echo $$run | sed 's/.*_vout_\([0-9.]*\).*/\1/'); \
-	    seed=$$(echo $$run | sed -n 's/.*_sample_\([0-9]*\)$$/\1/p'); \
-	    printf '| %s | %s | %s | %s |\n' $$corner $$vout $${seed:-0} "$$(sed -n 's/^error_pct_fs = //p' $$post)"; \
-	  done | sort -t'|' -k2,2 -k3,3 -k4,4n; } > doc/xfer_seeds.md
-	@cat doc/xfer_seeds.md
 
 # Python environment of requirements.txt, made when missing
 VENV := $(BUILD)/venv
