@@ -2,10 +2,9 @@
 * ---------------------------------------------------------------------------
 * settle.sp   Output settling of the core, code and input steps
 * ---------------------------------------------------------------------------
-* Run by scripts/start_bench.py once per state, each from a nodeset of its
-* own op. The +20 uA state at code +127 runs the transient and the code
-* sweep that gives the settled values, the other two give the settled
-* values at code -127 and at -20 uA.
+* Run by scripts/start_bench.py. The +20 uA state at code +127 runs the
+* transient, and each settled value is then an op of its own, started from
+* a nodeset taken from the transient at the end of that value's hold.
 .include $ROOT/spice/ampladd_core.spice
 
 xcore VDD 0 IIN VCM IREF IOUT CLK CAL SGN D6 D5 D4 D3 D2 D1 D0
@@ -27,7 +26,10 @@ csens IIN 0 2p
 * Weight, one change every 8 us
 * ---------------------------------------------------------------------------
 * Magnitude 127, 63, 64 (carry up), 63 (carry down), 1, 127, 0, 127, and
-* the sign to -127 at 64 us and back at 72 us. The DC values are the ops'.
+* the sign to -127 at 64 us and back at 72 us. An op that falls back to
+* the transient op ramps these sources along their pwl waves, not to the
+* dc values that the references set, so its state is that of 0 us (code
+* +127). The bench refuses a reference op that fell back.
 vcode code 0 dc 127 pwl(0 127 8u 127 8.001u 63 16u 63 16.001u 64 24u 64 24.001u 63
 + 32u 63 32.001u 1 40u 1 40.001u 127 48u 127 48.001u 0 56u 0 56.001u 127)
 vsgn  sgn_raw 0 dc 0 pwl(0 0 64u 0 64.001u {vdd} 72u {vdd} 72.001u 0)
@@ -88,22 +90,8 @@ vload nload 0 dc 0.8
 set num_threads=1
 * @STATE@
 if $state eq 0
-  * settled values at +20 uA, codes 127 down to 0, swept before the
-  * transient because a sweep after it falls back to gmin stepping at every
-  * point
-  dc vcode 127 0 -1
-  let iout = i(vload)
-  echo "code iout" > settle_sweep.txt
-  let index = 0
-  while index lt length(iout)
-    let code = 127 - index
-    let value = iout[index]
-    echo "$&code $&value" >> settle_sweep.txt
-    let index = index + 1
-  end
-
-  save i(vload)
   tran 10n 91u 0 50n
+  write settle_tran.raw
 
   * each change read 2 us after its edge
   meas tran to_63      find i(vload) at=10.001u
@@ -123,10 +111,11 @@ if $state eq 0
     echo "$step $&value" >> settle_steps.txt
   end
 else
+  * settled value at one final code, sign and input
   op
   let value = i(vload)
-  echo "state iout" > settle_state{$state}.txt
-  echo "$state $&value" >> settle_state{$state}.txt
+  echo "reference iout" > settle_ref_{$reference}.txt
+  echo "$reference $&value" >> settle_ref_{$reference}.txt
 end
 .endc
 .end

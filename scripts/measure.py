@@ -637,14 +637,27 @@ def bench_regloop(folder):
 # Settling
 # ---------------------------------------------------------------------------
 
-# each reading 2 us after a change, and the settled state it is held to:
-# a code of the +20 uA sweep, or the op of another state
+# each reading 2 us after a change, the kind of change and the settled
+# value it is held to
 SETTLE_STEPS = {
-    "to_63": ("magnitude", 63), "carry_up": ("magnitude", 64), "carry_down": ("magnitude", 63),
-    "to_one": ("magnitude", 1), "one_full": ("magnitude", 127), "to_zero": ("magnitude", 0),
-    "zero_full": ("magnitude", 127), "sign_down": ("sign", "state1"), "sign_up": ("sign", 127),
-    "input_down": ("input", "state2"), "input_up": ("input", 127),
+    "to_63":      ("magnitude", "code63"),  "carry_up":   ("magnitude", "code64"),
+    "carry_down": ("magnitude", "code63"),  "to_one":     ("magnitude", "code1"),
+    "one_full":   ("magnitude", "code127"), "to_zero":    ("magnitude", "code0"),
+    "zero_full":  ("magnitude", "code127"), "sign_down":  ("sign", "sign"),
+    "sign_up":    ("sign", "code127"),      "input_down": ("input", "input"),
+    "input_up":   ("input", "code127"),
 }
+
+# signed code and input of each settled value, and of the transient's start
+SETTLE_REFERENCES = {
+    "code127": (127, 20e-6), "code64": (64, 20e-6), "code63": (63, 20e-6), "code1": (1, 20e-6),
+    "code0":   (0, 20e-6),   "sign":   (-127, 20e-6), "input": (127, -20e-6),
+}
+SETTLE_START = (127, 20e-6)
+
+# A settled value further than this from IIN x code / 128 is not the op of
+# its code (a full-scale reading at code 0 came from a fallback op).
+REFERENCE_TOLERANCE_A = 1.0e-6
 
 
 def read_named(path, header):
@@ -667,36 +680,52 @@ def read_named(path, header):
     return values
 
 
-def settle_errors(steps, sweep, states):
+def read_references(path):
+    """Settled values and their fallback counts, checked against the ideal
+    transfer and for ops that left plain Newton iteration."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such bench output")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0] != ["reference", "iout", "fallbacks"]:
+        raise MeasureError(f"{path}: no 'reference iout fallbacks' header")
+    expected = dict(SETTLE_REFERENCES, start=SETTLE_START)
+    values = {}
+    for line in lines[1:]:
+        try:
+            name, current, count = line[0], float(line[1]), int(line[2])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}: unparsed line '{' '.join(line)}'") from None
+        if len(line) != 3 or name not in expected or not math.isfinite(current):
+            raise MeasureError(f"{path}: unparsed line '{' '.join(line)}'")
+        if count:
+            raise MeasureError(f"{path}: the op of {name} fell back from Newton iteration {count} times")
+        code, iin = expected[name]
+        if abs(current - iin * code / 128.0) > REFERENCE_TOLERANCE_A:
+            raise MeasureError(f"{path}: {name} reads {current * 1e6:.3f} uA, not the op of code {code} "
+                               f"at {iin * 1e6:g} uA")
+        values[name] = current
+    missing = sorted(set(expected) - set(values))
+    if missing:
+        raise MeasureError(f"{path}: no op of {missing}")
+    return values
+
+
+def settle_errors(steps, references):
     """Worst error in LSB of each kind of change against its settled value."""
     missing = sorted(set(SETTLE_STEPS) - set(steps))
     if missing:
         raise MeasureError(f"settle: no reading of {missing}")
     worst = {"magnitude": 0.0, "sign": 0.0, "input": 0.0}
     for step, (kind, target) in SETTLE_STEPS.items():
-        if isinstance(target, int):
-            if target not in sweep:
-                raise MeasureError(f"settle: code {target} not in the sweep")
-            settled = sweep[target]
-        else:
-            if target not in states:
-                raise MeasureError(f"settle: no op of {target}")
-            settled = states[target]
-        worst[kind] = max(worst[kind], abs(steps[step] - settled) / LSB_10UA_A)
+        worst[kind] = max(worst[kind], abs(steps[step] - references[target]) / LSB_10UA_A)
     return worst
 
 
 def bench_settle(folder):
     steps = read_named(os.path.join(folder, "settle_steps.txt"), ["step", "iout"])
-    sweep = {round(float(code)): value for code, value in
-             read_named(os.path.join(folder, "settle_sweep.txt"), ["code", "iout"]).items()}
-    states = {}
-    for index in (1, 2):
-        table = read_named(os.path.join(folder, f"settle_state{index}.txt"), ["state", "iout"])
-        if list(table) != [str(index)]:
-            raise MeasureError(f"settle_state{index}.txt: not the op of state {index}")
-        states[f"state{index}"] = table[str(index)]
-    worst = settle_errors(steps, sweep, states)
+    references = read_references(os.path.join(folder, "settle_refs.txt"))
+    worst = settle_errors(steps, references)
     emit("settle_magnitude_lsb", worst["magnitude"])
     emit("settle_code_lsb", worst["sign"])
     emit("settle_input_lsb", worst["input"])
