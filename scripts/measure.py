@@ -655,9 +655,10 @@ SETTLE_REFERENCES = {
 }
 SETTLE_START = (127, 20e-6)
 
-# A settled value further than this from IIN x code / 128 is not the op of
-# its code (a full-scale reading at code 0 came from a fallback op).
-REFERENCE_TOLERANCE_A = 1.0e-6
+# A settled value further than this (16 codes at 20 uA) from IIN x code /
+# 128 is not the op of its code, as with the full-scale reading at code 0
+# that a fallback op gave. Mismatch alone moves one by up to 1.2 uA.
+REFERENCE_TOLERANCE_A = 2.5e-6
 
 
 def read_named(path, header):

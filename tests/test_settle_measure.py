@@ -90,6 +90,18 @@ def test_full_scale_reference_at_code_zero_fails(tmp_path):
         measure.bench_settle(str(tmp_path))
 
 
+def test_gain_error_of_a_mismatched_core_is_accepted(tmp_path, capsys):
+    write_settle(tmp_path)
+    with open(tmp_path / "settle_refs.txt") as handle:
+        lines = handle.readlines()
+    with open(tmp_path / "settle_refs.txt", "w") as handle:
+        for line in lines:
+            handle.write(f"input {ideal('input') - 1.2e-6:.12e} 0\n" if line.startswith("input ") else line)
+    measure.bench_settle(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["settle_input_lsb"] == pytest.approx(1.2e-6 / LSB, rel=1e-6)
+
+
 def test_reference_of_the_wrong_sign_fails(tmp_path):
     write_settle(tmp_path)
     with open(tmp_path / "settle_refs.txt") as handle:
