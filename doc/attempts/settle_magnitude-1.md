@@ -10,7 +10,10 @@ copy of the ss_cold netlist).
 
 Figure: 1.77 LSB at ss_hot and 1.25 LSB at ss_cold, from the steps 0 to 127
 and 1 to 127 (tt 0.19, ff_hot 0.07, ff_cold 0.08 LSB). With the trial W64/L4
-unit the step 0 to 127 reads 2.25 LSB at ss_cold. No block was changed.
+unit the step 0 to 127 reads 2.25 LSB at ss_cold. With the eight mismatch
+seeds the row reads 1.15 to 3.84 LSB at ss_hot (worst the step 127 to 0),
+0.60 to 2.45 LSB at ss_cold and 0.09 to 0.48 LSB at tt. No block was
+changed.
 
 Cause: when the magnitude goes from 0 or 1 to 127, the ladders move their
 current from D_A to S_A at once, and S_A falls from 0.97 to 0.57 V. XAMP_SA
@@ -25,7 +28,8 @@ ss_cold on the same bench.
 
 Runs: `signoff sim signoff/ampladd.toml settle --corner C --samples 0 --out
 /tmp/runs/settle/final_C` for the five corners, schematic view, commit
-e8f845c. The trial unit ran in `/tmp/runs/settle/resized` with `python3 -m
+e8f845c, and with `--samples 8 -j 2 --out /tmp/runs/settle/seeds_C` at tt,
+ss_cold and ss_hot. The trial unit ran in `/tmp/runs/settle/resized` with `python3 -m
 scripts.start_bench settle` on the edited netlist. The undegenerated summing
 mirror ran in `/tmp/runs/settle/olds_ss_hot` and `olds_ss_cold`, with
 xschem/sum_mirror.sch of 631c162 checked out for the run and then restored.
