@@ -9,7 +9,8 @@ xcore VDD 0 IIN VCM IREF IOUT CLK CAL SGN D6 D5 D4 D3 D2 D1 D0
 + TS T3 T2 T1 T0 HS CMPO BIAS_OK ampladd_core
 
 * load sets the transimpedance, flat far past 100 kHz
-rload IOUT nload 1k
+* load without noise of its own, so that only the IP is read
+rload IOUT nload 1k noisy=0
 vload nload 0 dc 0.8
 
 .control
