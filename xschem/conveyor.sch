@@ -130,31 +130,55 @@ C {devices/lab_pin.sym} 20 1230 0 0 {name=l71 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l72 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l73 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l74 sig_type=std_logic lab=VDD}
-T {split current, unit 1 of 5} 40 1250 0 0 0.25 0.25 {}
+T {split current, unit 1 of 9} 40 1250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1200 0 0 {name=M20_1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1230 0 0 {name=l75 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 400 1200 0 0 {name=l76 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 440 1170 0 0 {name=l77 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 1200 0 0 {name=l78 sig_type=std_logic lab=VDD}
-T {split current, unit 2 of 5} 460 1250 0 0 0.25 0.25 {}
+T {split current, unit 2 of 9} 460 1250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1200 0 0 {name=M20_2 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1230 0 0 {name=l79 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l80 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 860 1170 0 0 {name=l81 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 1200 0 0 {name=l82 sig_type=std_logic lab=VDD}
-T {split current, unit 3 of 5} 880 1250 0 0 0.25 0.25 {}
+T {split current, unit 3 of 9} 880 1250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1200 0 0 {name=M20_3 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1230 0 0 {name=l83 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1240 1200 0 0 {name=l84 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1280 1170 0 0 {name=l85 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 1200 0 0 {name=l86 sig_type=std_logic lab=VDD}
-T {split current, unit 4 of 5} 1300 1250 0 0 0.25 0.25 {}
+T {split current, unit 4 of 9} 1300 1250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 1200 0 0 {name=M20_4 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1230 0 0 {name=l87 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1660 1200 0 0 {name=l88 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1700 1170 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1700 1200 0 0 {name=l90 sig_type=std_logic lab=VDD}
-T {split current, unit 5 of 5} 1720 1250 0 0 0.25 0.25 {}
+T {split current, unit 5 of 9} 1720 1250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 1200 0 0 {name=M20_5 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 1230 0 0 {name=l200 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 2500 1200 0 0 {name=l201 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 2540 1170 0 0 {name=l202 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2540 1200 0 0 {name=l203 sig_type=std_logic lab=VDD}
+T {split current, unit 6 of 9} 2560 1250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 1200 0 0 {name=M20_6 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2960 1230 0 0 {name=l204 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 2920 1200 0 0 {name=l205 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 2960 1170 0 0 {name=l206 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2960 1200 0 0 {name=l207 sig_type=std_logic lab=VDD}
+T {split current, unit 7 of 9} 2980 1250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3360 1200 0 0 {name=M20_7 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3380 1230 0 0 {name=l208 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 3340 1200 0 0 {name=l209 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 3380 1170 0 0 {name=l210 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3380 1200 0 0 {name=l211 sig_type=std_logic lab=VDD}
+T {split current, unit 8 of 9} 3400 1250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3780 1200 0 0 {name=M20_8 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 1230 0 0 {name=l212 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 3760 1200 0 0 {name=l213 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 3800 1170 0 0 {name=l214 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3800 1200 0 0 {name=l215 sig_type=std_logic lab=VDD}
+T {split current, unit 9 of 9, nine units set the PMOS ceiling above 40 uA} 3820 1250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=M21 W=66 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1170 0 0 {name=l91 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l92 sig_type=std_logic lab=GN}
@@ -321,7 +345,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3300 0 0 {name=C1 W=45 L=45 MF=1 model=cap
 C {devices/lab_pin.sym} 420 3270 0 0 {name=l196 sig_type=std_logic lab=XZ}
 C {devices/lab_pin.sym} 420 3330 0 0 {name=l197 sig_type=std_logic lab=GN}
 T {Miller 4 pF} 460 3350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3300 0 0 {name=C2 W=33 L=33 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3300 0 0 {name=C2 W=44 L=44 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 3270 0 0 {name=l198 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 840 3330 0 0 {name=l199 sig_type=std_logic lab=VSS}
-T {2.2 pF, slows the PMOS local loop at quiescent} 880 3350 0 0 0.25 0.25 {}
+T {3.9 pF, slows the PMOS local loop at the raised quiescent} 880 3350 0 0 0.25 0.25 {}
