@@ -408,3 +408,63 @@ def test_newton_counts_each_fallback():
 def test_newton_without_count_fails():
     with pytest.raises(measure.MeasureError, match="iteration counts"):
         measure.newton_figures("Note: Starting source stepping\n")
+
+
+# ---------------------------------------------------------------------------
+# Summing path gains
+# ---------------------------------------------------------------------------
+
+def paths_folder(folder, gains=(1.002, 0.999, 1.003), standing=4.1e-6):
+    """Test steps of 0, 10 and 20 uA at S_A and S_B with the given gains of
+    the path A copy, the path B copy and the turn-around mirror."""
+    copy_a, copy_b, turn = gains
+    step = np.array([0.0, 10e-6, 20e-6])
+    source = standing + step
+    write_table(folder / "paths_a.txt", ["i-sweep", "source", "copy", "iout"],
+                zip(step, source, standing + copy_a * step, 20e-9 + copy_a * step))
+    write_table(folder / "paths_b.txt", ["i-sweep", "source", "copy", "turned", "iout"],
+                zip(step, source, standing + copy_b * step, standing + copy_b * turn * step,
+                    20e-9 - copy_b * turn * step))
+
+
+def test_paths_bench_known_gains(tmp_path, capsys):
+    paths_folder(tmp_path)
+    measure.bench_paths(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(figures) == ["path_a_copy_pct", "path_a_pct", "path_b_copy_pct",
+                             "path_b_turn_pct", "path_b_pct"]
+    assert float(figures["path_a_copy_pct"]) == pytest.approx(0.2, rel=1e-4)
+    assert float(figures["path_a_pct"]) == pytest.approx(0.2, rel=1e-4)
+    assert float(figures["path_b_copy_pct"]) == pytest.approx(-0.1, rel=1e-4)
+    assert float(figures["path_b_turn_pct"]) == pytest.approx(0.3, rel=1e-4)
+    assert float(figures["path_b_pct"]) == pytest.approx((0.999 * 1.003 - 1) * 100, rel=1e-4)
+
+
+def test_paths_bench_standing_current_is_not_gain(tmp_path, capsys):
+    paths_folder(tmp_path, gains=(1.0, 1.0, 1.0), standing=9e-6)
+    measure.bench_paths(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert all(abs(float(value)) < 1e-6 for value in figures.values())
+
+
+def test_paths_bench_garbled_table_fails(tmp_path):
+    paths_folder(tmp_path)
+    (tmp_path / "paths_b.txt").write_text(
+        "i-sweep source copy turned iout\n0 4e-6 4e-6 4e-6 0\n2e-5 2.4e-5 x 2.4e-5 -2e-5\n")
+    with pytest.raises(measure.MeasureError, match="paths_b.txt: unparsed"):
+        measure.bench_paths(str(tmp_path))
+
+
+def test_paths_bench_missing_column_fails(tmp_path):
+    paths_folder(tmp_path)
+    (tmp_path / "paths_a.txt").write_text("i-sweep source iout\n0 4e-6 0\n2e-5 2.4e-5 2e-5\n")
+    with pytest.raises(measure.MeasureError, match="columns \\['copy'\\]"):
+        measure.bench_paths(str(tmp_path))
+
+
+def test_paths_bench_dead_source_fails(tmp_path):
+    paths_folder(tmp_path)
+    write_table(tmp_path / "paths_a.txt", ["i-sweep", "source", "copy", "iout"],
+                [(0.0, 4e-6, 4e-6, 0.0), (20e-6, 4e-6, 4e-6, 0.0)])
+    with pytest.raises(measure.MeasureError, match="does not move the source"):
+        measure.bench_paths(str(tmp_path))
