@@ -70,12 +70,12 @@ C {devices/lab_pin.sym} 300 0 0 0 {name=l68 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {long bottom device, sets Vds of the NMOS mirror} 360 40 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MPS_SA W=60 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MPS_SA W=100 L=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 30 0 0 {name=l73 sig_type=std_logic lab=Y_SA}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l74 sig_type=std_logic lab=G_SA}
 C {devices/lab_pin.sym} 660 -30 0 0 {name=l75 sig_type=std_logic lab=E_SA}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l76 sig_type=std_logic lab=VDD}
-T {regulated source, W/L 40 for Vsd under 0.2 V at 25 uA, area for copy matching} 680 40 0 0 0.20 0.20 {}
+T {regulated source, W/L 40 for Vsd under 0.2 V at 25 uA, 250 um2 for copy gain, more slows the regulation loop} 680 40 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 220 0 0 {name=MPC_SA W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 250 0 0 {name=l79 sig_type=std_logic lab=S_A}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l80 sig_type=std_logic lab=VCP}
@@ -97,12 +97,12 @@ C {devices/lab_pin.sym} 620 660 0 0 {name=l95 sig_type=std_logic lab=IB_SUM}
 C {devices/lab_pin.sym} 660 690 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 660 0 0 {name=l97 sig_type=std_logic lab=VSS}
 T {standing sink 1 uA, S_A and S_B matched, large area} 680 700 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 880 0 0 {name=MPS_SB W=60 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 880 0 0 {name=MPS_SB W=100 L=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 910 0 0 {name=l100 sig_type=std_logic lab=Y_SB}
 C {devices/lab_pin.sym} 620 880 0 0 {name=l101 sig_type=std_logic lab=G_SB}
 C {devices/lab_pin.sym} 660 850 0 0 {name=l102 sig_type=std_logic lab=E_SB}
 C {devices/lab_pin.sym} 660 880 0 0 {name=l103 sig_type=std_logic lab=VDD}
-T {regulated source, W/L 40 for Vsd under 0.2 V at 25 uA, area for copy matching} 680 920 0 0 0.20 0.20 {}
+T {regulated source, W/L 40 for Vsd under 0.2 V at 25 uA, 250 um2 for copy gain, more slows the regulation loop} 680 920 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 1100 0 0 {name=MPC_SB W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1130 0 0 {name=l106 sig_type=std_logic lab=S_B}
 C {devices/lab_pin.sym} 620 1100 0 0 {name=l107 sig_type=std_logic lab=VCP}
@@ -178,12 +178,12 @@ C {devices/lab_pin.sym} 940 1540 0 0 {name=l176 sig_type=std_logic lab=IB_SUM}
 C {devices/lab_pin.sym} 980 1570 0 0 {name=l177 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 1540 0 0 {name=l178 sig_type=std_logic lab=VSS}
 T {standing sink 2 uA, keeps the dump loop fast} 1000 1580 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MPA W=60 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MPA W=100 L=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l181 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l182 sig_type=std_logic lab=G_SA}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l183 sig_type=std_logic lab=E_A}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l184 sig_type=std_logic lab=VDD}
-T {copy of the S_A source} 1320 40 0 0 0.20 0.20 {}
+T {copy of the S_A source, sized as XMPS_SA} 1320 40 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 220 0 0 {name=MPAO W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 250 0 0 {name=l187 sig_type=std_logic lab=IOUT}
 C {devices/lab_pin.sym} 1260 220 0 0 {name=l188 sig_type=std_logic lab=VCPO}
@@ -196,36 +196,36 @@ C {devices/lab_pin.sym} 1260 440 0 0 {name=l194 sig_type=std_logic lab=VCPC}
 C {devices/lab_pin.sym} 1300 410 0 0 {name=l195 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} 1300 440 0 0 {name=l196 sig_type=std_logic lab=VDD}
 T {steering cascode to CMPI} 1320 480 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 660 0 0 {name=MPB W=60 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 660 0 0 {name=MPB W=100 L=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 690 0 0 {name=l199 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 1260 660 0 0 {name=l200 sig_type=std_logic lab=G_SB}
 C {devices/lab_pin.sym} 1300 630 0 0 {name=l201 sig_type=std_logic lab=E_B}
 C {devices/lab_pin.sym} 1300 660 0 0 {name=l202 sig_type=std_logic lab=VDD}
-T {copy of the S_B source} 1320 700 0 0 0.20 0.20 {}
+T {copy of the S_B source, sized as XMPS_SB} 1320 700 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 880 0 0 {name=MPBC W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 910 0 0 {name=l205 sig_type=std_logic lab=NI}
 C {devices/lab_pin.sym} 1260 880 0 0 {name=l206 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1300 850 0 0 {name=l207 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 1300 880 0 0 {name=l208 sig_type=std_logic lab=VDD}
 T {cascode, keeps Vsd of the copy equal to the source} 1320 920 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1100 0 0 {name=MNM1 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1100 0 0 {name=MNM1 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1070 0 0 {name=l211 sig_type=std_logic lab=NA1}
 C {devices/lab_pin.sym} 1260 1100 0 0 {name=l212 sig_type=std_logic lab=NI}
 C {devices/lab_pin.sym} 1300 1130 0 0 {name=l213 sig_type=std_logic lab=E_N1}
 C {devices/lab_pin.sym} 1300 1100 0 0 {name=l214 sig_type=std_logic lab=VSS}
-T {NMOS mirror input, L 2 for matching} 1320 1140 0 0 0.20 0.20 {}
+T {NMOS mirror input, 160 um2 for 0.2 % turn-around gain} 1320 1140 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1320 0 0 {name=MNMC1 W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1290 0 0 {name=l217 sig_type=std_logic lab=NI}
 C {devices/lab_pin.sym} 1260 1320 0 0 {name=l218 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1300 1350 0 0 {name=l219 sig_type=std_logic lab=NA1}
 C {devices/lab_pin.sym} 1300 1320 0 0 {name=l220 sig_type=std_logic lab=VSS}
 T {mirror input cascode} 1320 1360 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1540 0 0 {name=MNM2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1540 0 0 {name=MNM2 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1510 0 0 {name=l223 sig_type=std_logic lab=NA2}
 C {devices/lab_pin.sym} 1260 1540 0 0 {name=l224 sig_type=std_logic lab=NI}
 C {devices/lab_pin.sym} 1300 1570 0 0 {name=l225 sig_type=std_logic lab=E_N2}
 C {devices/lab_pin.sym} 1300 1540 0 0 {name=l226 sig_type=std_logic lab=VSS}
-T {NMOS mirror output} 1320 1580 0 0 0.20 0.20 {}
+T {NMOS mirror output, sized as XMNM1} 1320 1580 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNO W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l229 sig_type=std_logic lab=IOUT}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l230 sig_type=std_logic lab=VCNO}
@@ -322,32 +322,32 @@ C {devices/lab_pin.sym} 2220 1100 0 0 {name=l320 sig_type=std_logic lab=CALB}
 C {devices/lab_pin.sym} 2260 1130 0 0 {name=l321 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2260 1100 0 0 {name=l322 sig_type=std_logic lab=VSS}
 T {VCNC off when CAL = 0} 2280 1140 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2560 0 0 0 {name=RSA L=87 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2560 0 0 0 {name=RSA W=11.46 L=174 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2560 -30 0 0 {name=l325 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2560 30 0 0 {name=l326 sig_type=std_logic lab=E_SA}
 C {devices/lab_pin.sym} 2540 0 0 0 {name=l327 sig_type=std_logic lab=VSS}
 T {degeneration of the S_A source, 5 kohm, wide for matching} 2600 40 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2560 220 0 0 {name=RA L=87 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2560 220 0 0 {name=RA W=11.46 L=174 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2560 190 0 0 {name=l328 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2560 250 0 0 {name=l329 sig_type=std_logic lab=E_A}
 C {devices/lab_pin.sym} 2540 220 0 0 {name=l330 sig_type=std_logic lab=VSS}
 T {degeneration of the path A copy, equal to RSA} 2600 260 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2560 440 0 0 {name=RSB L=87 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2560 440 0 0 {name=RSB W=11.46 L=174 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2560 410 0 0 {name=l331 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2560 470 0 0 {name=l332 sig_type=std_logic lab=E_SB}
 C {devices/lab_pin.sym} 2540 440 0 0 {name=l333 sig_type=std_logic lab=VSS}
 T {degeneration of the S_B source, 5 kohm, wide for matching} 2600 480 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2560 660 0 0 {name=RB L=87 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2560 660 0 0 {name=RB W=11.46 L=174 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2560 630 0 0 {name=l334 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2560 690 0 0 {name=l335 sig_type=std_logic lab=E_B}
 C {devices/lab_pin.sym} 2540 660 0 0 {name=l336 sig_type=std_logic lab=VSS}
 T {degeneration of the path B copy, equal to RSB} 2600 700 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2560 880 0 0 {name=RNM1 L=87 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2560 880 0 0 {name=RNM1 W=11.46 L=174 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2560 850 0 0 {name=l337 sig_type=std_logic lab=E_N1}
 C {devices/lab_pin.sym} 2560 910 0 0 {name=l338 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2540 880 0 0 {name=l339 sig_type=std_logic lab=VSS}
 T {degeneration of the NMOS mirror input, 5 kohm} 2600 920 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2560 1100 0 0 {name=RNM2 L=87 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2560 1100 0 0 {name=RNM2 W=11.46 L=174 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2560 1070 0 0 {name=l340 sig_type=std_logic lab=E_N2}
 C {devices/lab_pin.sym} 2560 1130 0 0 {name=l341 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2540 1100 0 0 {name=l342 sig_type=std_logic lab=VSS}
