@@ -20,6 +20,11 @@ itest_b xcore.s_b 0 dc 0
 
 .option klu
 
+* Tighten reltol below the run's 1e-4. At 1e-4 the operating point left up
+* to 14 nA of KCL error at a copy's drain (0.07 % of the test step), which
+* is large against gain figures held to 0.2 % sigma.
+.option reltol=1e-6
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -31,3 +31,6 @@ at 24 uA.
 --out /tmp/runs/paths/a2_ssc8` (tt in a2_tt8) and `signoff sim
 signoff/ampladd.toml regloop --corner ff_hot --samples 0 --out
 /tmp/runs/paths/a2_regloop_ffh` (tt in a2_regloop_tt), schematic.
+
+These runs solved at the run's reltol of 1e-4, which moved single seeds
+by up to 0.07 % before the paths bench set 1e-6.

@@ -33,3 +33,6 @@ summing loops' phase margin at code 1 from 68.9 to 46.6 deg at tt and to
 signoff/ampladd.toml regloop --corner ff_hot --samples 0 --out
 /tmp/runs/paths/a1_regloop_ffh` (tt in base_regloop_tt and
 a1_regloop_tt), schematic.
+
+These runs solved at the run's reltol of 1e-4, which moved single seeds
+by up to 0.07 % before the paths bench set 1e-6.
