@@ -69,7 +69,8 @@ let grid = 100n
 * Recovery
 * ---------------------------------------------------------------------------
 * Each return is read 5 us after its edge against the output at the same
-* input before the first excursion, the mean of the last 2 us of its hold.
+* input, the mean of the last 2 us of a hold: +20 uA before the first
+* excursion, and -20 uA after the positive ramp and before the negative one.
 let positive_in = mean(output[180,200])
 let negative_in = mean(output[1280,1300])
 let recovery = vector(4)

@@ -625,3 +625,113 @@ and the supply current (125.9 uA at ss_cold, 132.9 uA at tt). Not run: the
 ladder bench with seeds, bw, halves, rin, regloop, loop, noise and xfer,
 settle away from tt, gear on the cal bench, a 1 ms supply ramp, and dc at
 tt, ss_cold or ff_cold or with more than 2 seeds.
+
+8 Review of the third landing
+=============================
+
+The landing at commit 4dde55a was read from its netlists, benches and
+pending list, and run on a clean clone; one reviewer read the design as
+built with the specification and the plan. Rows 53 to 63 are its
+findings, in its order, with what this landing did about each. Figures
+name their runs; all are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 53
+     - A negative overload latched the conveyor: below about -30 uA the PMOS side of the
+       class-AB stage ran out of current, the pin fell to -0.45 V, the off switches of
+       in_steer at the pin pulled VCM down, CNB followed, and the PMOS drive cascodes turned
+       off. Back at -20 uA the output stayed near 0 (tt: recovery 253 LSB, pin -0.54 V).
+     - serious
+     - The class-AB split current is nine 2 uA units instead of five, so the PMOS side
+       reaches 43 to 55 uA over the corners; C2 at X grows to 3.9 pF to keep the gain margin
+       at ff_cold_high. Recovery 0.0006 to 0.024 LSB and the pin at 0.08 to 0.50 V over the
+       five corners. Still open: a pulse to -70 uA latches at tt (in_steer's pin switches),
+       and fold-back at ss_cold (6.39 LSB) from the summing mirror's headroom at +34 uA.
+     - overload bench, rows overload_recovery, overload_foldback, overload_pin_low and
+       overload_pin_high, every corner
+   * - 54
+     - Weight changes about 1 ns after a rising clock edge were lost at ss_cold (D5 held
+       for 4 us, 35 LSB).
+     - serious
+     - Not addressed in this landing. The weight-change count with changes at seeded clock
+       phases is not built; it stands in the pending list (weight_phase).
+     - none yet
+   * - 55
+     - The settle bench stepped the sign only, against the mean of a long hold; at ss_cold
+       magnitude steps were 3 to 4 LSB off at 2 us.
+     - serious
+     - The settle bench steps 127, 63, 64, 63, 1, 127, 0 and 127, the sign and the input,
+       and reads each 2 us after its edge against an op at the final value, taken by plain
+       Newton from the transient's own state near the end of that hold; any fallback op
+       stops the bench. The old sweep's references were the transient op's time-zero state
+       (code 127), not a second state of the circuit. Without the summing degeneration the
+       rows met at every corner; with it they miss at ss_hot and ss_cold (row 56).
+     - settle bench, rows settle_magnitude, settle_code and settle_input, every corner
+   * - 56
+     - The summing copies and the turn-around mirror had 1.1 to 1.8 % gain sigma, against
+       0.4 % a sign in all.
+     - serious
+     - Summing sources and copies W100/L2.5 with matched poly degeneration (res_high_po
+       W11.46/L174), turn-around mirror W40/L4. Paths bench with 8 seeds: path A 0.179 and
+       0.174 %, path B 0.205 and 0.199 % sigma (tt, ss_cold). The larger gates cost 15 to 17
+       deg of regulation margin (47.2 deg at ff_hot) and slow the regulation after large
+       code steps (row 55). The transfer with 8 seeds still misses (2.60 to 4.11 % FS at tt):
+       its nominal error is already 1.47 % FS, from the ladder's carry at code 64.
+     - paths bench, five sigma rows; xfer with 8 seeds at tt and ss_cold
+       (function_corners_mismatch)
+   * - 57
+     - The trimmed offset moves with temperature (0.100 to 0.175 uA from 27 or -40 C to
+       125 C on single seeds).
+     - serious
+     - Not addressed in this landing; the bench that trims at 27 and -40 C and reads at
+       125 C is not built (pending, offset_warmup).
+     - none yet
+   * - 58
+     - The sign-off run needs 273 to 295 CPU-minutes, against 150 for a 2-core machine.
+     - serious
+     - The dc, cal and settle decks solve on KLU (dc at tt 102 against 154 s, same
+       figures), and the settle bench no longer sweeps (30 CPU-s a corner against about 7
+       minutes). The new seeded rows add to the run; it stays over 150 (ci_budget in the
+       pending list, four recorded attempts).
+     - the README's table of runs and CPU time from the CI run
+   * - 59
+     - The better ladder and conveyor lived on branches only.
+     - serious
+     - The reworked conveyor is on main. The re-sized ladder unit was tried at W32/L8 and
+       over a sweep of sizes and of V_S; every larger unit divides worse than W32/L2 in the
+       kit model (doc/attempts/dnl-2.md and dnl-3.md), so main keeps W32/L2, without a floor
+       current, and dnl, inl and monotonic stay open. The crossings were not rerun on this
+       design; doc/crossings.md predates it.
+     - dc bench with seeds in the sign-off run; loop bench at ff_cold_high
+   * - 60
+     - The noise bench counted the 1 kohm load's own noise (1.29 nA).
+     - minor
+     - The load resistor is noiseless (noisy=0): 2.586 nA at tt against 2.889 nA with the
+       load's noise, which differ by the load's 1.29 nA in quadrature.
+     - noise bench
+   * - 61
+     - The offset rows read the output at 0.8 V only.
+     - minor
+     - Not addressed in this landing; harmless by the reviewer's figures (45 to 50 nA over
+       0.5 to 1.1 V at ss_cold). Pending (offset_output_range).
+     - none yet
+   * - 62
+     - The ladder branch wrote its xschem schematics from Python.
+     - minor
+     - That branch is gone and nothing of it is on main. Every schematic on main is edited
+       in its own text, by hand.
+     - none
+   * - 63
+     - On a fresh clone with an empty HOME, make test stopped at "No module named pytest".
+     - minor
+     - make test builds build/venv from requirements.txt when it is missing and puts it
+       first on PATH for test, main, crossings and ramp_1ms; .ci/run only calls make test.
+     - .ci/run on a clean clone with an empty HOME

@@ -263,3 +263,56 @@ repeated on this commit. Those under "Whole core" name their runs.
   same run read 0.13 to 0.24 % FS. Fix: the merge was reverted; with the stacked
   ladder of design review section 7 the same bench read 0.33 % FS (an
   integration of both branches outside main), so the conveyor waits for it.
+- **A longer ladder unit divided worse** (ladder bench, tt, ss_cold and
+  ff_hot, /tmp/runs/main/ladder1). W32/L8 units raised ladder_dnl from 1.00
+  to 3.25 LSB at tt and from 1.83 to 4.16 at ff_hot, with the error at
+  every eighth code. Cause: the division error of the kit model grows away
+  from the W32/L2 unit at both higher and lower inversion levels, and does
+  not fall with a longer channel (doc/attempts/dnl-3.md). Fix: none found;
+  the W32/L2 unit stays.
+- **The conveyor latched after a negative overload** (overload bench, tt,
+  before the fix). Cause: the PMOS side of the class-AB stage topped out at
+  about 30 uA, the pin fell below -0.45 V, in_steer's off switches at the
+  pin dragged VCM and CNB down, and the PMOS drive cascodes turned off, a
+  second stable state. Fix: nine 2 uA split-current units, which lift the
+  PMOS side's ceiling to 43 uA or more at every corner.
+- **Gain margin 5.65 dB at ff_cold_high after the split current was
+  raised.** Cause: the higher quiescent current lifts the PMOS path's
+  peaking near 10 to 20 MHz. Fix: C2 at X from 2.2 to 3.9 pF.
+- **A first sizing of the split current broke the unit rule.** Cause: the
+  existing units were widened to W12.8 and W14.4 instead of adding units.
+  Fix: nine identical W8/L2 units.
+- **The settle bench's references were the circuit at time zero.** Cause:
+  where gmin and source stepping fail, ngspice's transient op ramps the
+  sources along their pwl waves and ignores `alter ... dc`, so the sweep's
+  "op" at codes 0, 2, 3 and others was the state at code 127 (19.5 uA at
+  code 0, read as 254 LSB). Fix: each reference is an op taken by plain
+  Newton from the transient's own state near the end of that hold, and
+  any fallback stops the bench.
+- **A 1 uA sanity window rejected a correct reference under mismatch.**
+  Cause: mismatch alone moved the -20 uA value to -20.995 uA at tt, seed 8.
+  Fix: a 2.5 uA window.
+- **A schematic checked out for a comparison was not simulated.** Cause:
+  signoff sim reads build/xschem/*.spice, not the .sch. Fix: make netlists
+  after every schematic change.
+- **5 kohm of degeneration alone did not bring the summing copies under
+  0.2 % sigma** (paths bench, 8 seeds, 0.25 to 0.30 %). Cause: at gm/Id
+  near 14, gm R near 1.9 only halves the threshold part of the gain error.
+  Fix: 2.8 times the gate area at the same W/L and resistors of four times
+  the area.
+- **Four times the summing gate area broke the regulation loop** (regloop,
+  40.2 deg at ff_hot). Cause: the larger gates load the regulation
+  amplifier's output. Fix: 2.8 times the area (47.2 deg at ff_hot).
+- **reltol 1e-4 was too loose for 0.2 % gain figures.** Cause: up to 14 nA
+  of current-balance error at the copy drains moved single seeds by up to
+  0.07 %. Fix: reltol 1e-6 in the paths bench.
+- **The degenerated summing sources slow the settling after large code
+  steps** (settle bench, ss_hot 1.77 LSB and ss_cold 1.25 LSB for the
+  magnitude steps). Cause: at 0 or 1 to 127, S_A falls from 0.97 to about
+  0.57 V and the regulation amplifier slews G_SA across 0.40 V. Fix: open
+  (pending).
+- **function_typical rose to 1.546 % FS with the reworked conveyor and the
+  degenerated summing mirror** (cal bench, tt, /tmp/runs/main/cal1). Cause:
+  the ladder's carry at code 64 (10.309 uA at +20 uA for 10.000); the old
+  conveyor's copy gain errors had partly cancelled it. Fix: open, with the
+  ladder's division error.
