@@ -73,7 +73,74 @@ C {devices/lab_pin.sym} 640 -30 0 0 {name=l70 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l71 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {nulling resistor, about 40 kohm, gm(M1) RZ at most 0.3 (ff cold, high passives)} 680 40 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 220 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 220 0 0 {name=CC model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 190 0 0 {name=l75 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 640 250 0 0 {name=l76 sig_type=std_logic lab=CC}
-T {Miller capacitor from S to the source gate, sets the unity-gain frequency} 680 260 0 0 0.20 0.20 {}
+T {Miller capacitor from S to the source gate, sets the unity-gain frequency. 24 um square restores the phase margin that the boost copies take from P1 and P2.} 680 260 0 0 0.20 0.20 {}
+T {Adaptive tail. Each boost adds tail current in proportion to the excess of one pair current over 1.5 times the other. It is off near balance, so the small-signal loop is unchanged, and it lifts the slew current at a code step about fivefold.} 960 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MPU W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 30 0 0 {name=l80 sig_type=std_logic lab=XU}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l81 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 980 -30 0 0 {name=l82 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l83 sig_type=std_logic lab=VDD}
+T {copy of the M1 current, as MP1} 1000 40 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 220 0 0 {name=MNUS W=1.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 190 0 0 {name=l84 sig_type=std_logic lab=XU}
+C {devices/lab_pin.sym} 940 220 0 0 {name=l85 sig_type=std_logic lab=N3}
+C {devices/lab_pin.sym} 980 250 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 220 0 0 {name=l87 sig_type=std_logic lab=VSS}
+T {1.5 times the M2 current, sets the dead zone} 1000 260 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 440 0 0 {name=MNUD W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 410 0 0 {name=l88 sig_type=std_logic lab=XU}
+C {devices/lab_pin.sym} 940 440 0 0 {name=l89 sig_type=std_logic lab=XU}
+C {devices/lab_pin.sym} 980 470 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 440 0 0 {name=l91 sig_type=std_logic lab=VSS}
+T {excess diode} 1000 480 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 660 0 0 {name=MTU W=1.6 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 630 0 0 {name=l92 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 940 660 0 0 {name=l93 sig_type=std_logic lab=XU}
+C {devices/lab_pin.sym} 980 690 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 660 0 0 {name=l95 sig_type=std_logic lab=VSS}
+T {boost, 0.8 of the excess, below 1 so the boost cannot hold itself} 1000 700 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 880 0 0 {name=MCS W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 850 0 0 {name=l120 sig_type=std_logic lab=CC}
+C {devices/lab_pin.sym} 940 880 0 0 {name=l121 sig_type=std_logic lab=XU}
+C {devices/lab_pin.sym} 980 910 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 880 0 0 {name=l123 sig_type=std_logic lab=VSS}
+T {Discharge of the regulated node, equal to the excess. It drains the node when a code step leaves it far above REF, because the standing sink alone takes microseconds to bring it back. More hides the error from the pair and slows the gate.} 1000 920 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MPD W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=l96 sig_type=std_logic lab=XD}
+C {devices/lab_pin.sym} 1260 0 0 0 {name=l97 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 1300 -30 0 0 {name=l98 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 0 0 0 {name=l99 sig_type=std_logic lab=VDD}
+T {copy of the M2 current, as MP2} 1320 40 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 220 0 0 {name=MPC W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 250 0 0 {name=l100 sig_type=std_logic lab=Q1}
+C {devices/lab_pin.sym} 1260 220 0 0 {name=l101 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 1300 190 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 220 0 0 {name=l103 sig_type=std_logic lab=VDD}
+T {copy of the M1 current, as MP1} 1320 260 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 440 0 0 {name=MNC W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 410 0 0 {name=l104 sig_type=std_logic lab=Q1}
+C {devices/lab_pin.sym} 1260 440 0 0 {name=l105 sig_type=std_logic lab=Q1}
+C {devices/lab_pin.sym} 1300 470 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 440 0 0 {name=l107 sig_type=std_logic lab=VSS}
+T {M1 current diode, as MN3} 1320 480 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 660 0 0 {name=MNDS W=1.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 630 0 0 {name=l108 sig_type=std_logic lab=XD}
+C {devices/lab_pin.sym} 1260 660 0 0 {name=l109 sig_type=std_logic lab=Q1}
+C {devices/lab_pin.sym} 1300 690 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 660 0 0 {name=l111 sig_type=std_logic lab=VSS}
+T {1.5 times the M1 current, sets the dead zone} 1320 700 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 880 0 0 {name=MNDD W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 850 0 0 {name=l112 sig_type=std_logic lab=XD}
+C {devices/lab_pin.sym} 1260 880 0 0 {name=l113 sig_type=std_logic lab=XD}
+C {devices/lab_pin.sym} 1300 910 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 880 0 0 {name=l115 sig_type=std_logic lab=VSS}
+T {excess diode} 1320 920 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1100 0 0 {name=MTD W=1.6 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1070 0 0 {name=l116 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 1260 1100 0 0 {name=l117 sig_type=std_logic lab=XD}
+C {devices/lab_pin.sym} 1300 1130 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 1100 0 0 {name=l119 sig_type=std_logic lab=VSS}
+T {boost, 0.8 of the excess, below 1 so the boost cannot hold itself} 1320 1140 0 0 0.20 0.20 {}
