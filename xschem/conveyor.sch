@@ -179,13 +179,13 @@ C {devices/lab_pin.sym} 3760 1200 0 0 {name=l213 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 3800 1170 0 0 {name=l214 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3800 1200 0 0 {name=l215 sig_type=std_logic lab=VDD}
 T {split current, unit 9 of 9, nine units set the PMOS ceiling above 40 uA} 3820 1250 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=M21 W=66 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=M21 W=116 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1170 0 0 {name=l91 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l92 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 2120 1230 0 0 {name=l93 sig_type=std_logic lab=S21}
 C {devices/lab_pin.sym} 2120 1200 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {steals 3.3 x I(MN) from G} 2140 1250 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R21 W=13.2 L=25 model=res_high_po spiceprefix=X mult=1}
+T {steals 5.8 x I(MN) from G, so that nine split units leave about 3 uA of quiescent current a side} 2140 1250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R21 W=23.2 L=25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l95 sig_type=std_logic lab=S21}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l97 sig_type=std_logic lab=VSS}
