@@ -225,12 +225,12 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l118 sig_type=std_logic lab=CNB}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l119 sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {holds NC near VCM, wide for 20 uA} 40 1850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1800 0 0 {name=M25 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1800 0 0 {name=M25 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1770 0 0 {name=l121 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 400 1800 0 0 {name=l122 sig_type=std_logic lab=IB_CONV1}
 C {devices/lab_pin.sym} 440 1830 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 1800 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {PMOS side floor, unit copy of M1, 1.94 to 2.14 uA} 460 1850 0 0 0.25 0.25 {}
+T {PMOS side floor, half of M1, about 1 uA. The idle ladder carries the floor at full scale, and its division error at a few uA enters the output} 460 1850 0 0 0.25 0.25 {}
 T {push-pull PMOS half} -60 1990 0 0 0.45 0.45 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=M30 W=30 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2130 0 0 {name=l125 sig_type=std_logic lab=PD}
@@ -345,7 +345,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3300 0 0 {name=C1 W=45 L=45 MF=1 model=cap
 C {devices/lab_pin.sym} 420 3270 0 0 {name=l196 sig_type=std_logic lab=XZ}
 C {devices/lab_pin.sym} 420 3330 0 0 {name=l197 sig_type=std_logic lab=GN}
 T {Miller 4 pF} 460 3350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3300 0 0 {name=C2 W=44 L=44 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3300 0 0 {name=C2 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 3270 0 0 {name=l198 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 840 3330 0 0 {name=l199 sig_type=std_logic lab=VSS}
-T {3.9 pF, slows the PMOS local loop at the raised quiescent} 880 3350 0 0 0.25 0.25 {}
+T {5.0 pF, slows the PMOS local loop, for 6 dB of gain margin near zero input at ss_cold with the 1 uA floor} 880 3350 0 0 0.25 0.25 {}
