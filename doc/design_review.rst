@@ -653,8 +653,9 @@ name their runs; all are schematic.
      - The class-AB split current is nine 2 uA units instead of five, so the PMOS side
        reaches 43 to 55 uA over the corners; C2 at X grows to 3.9 pF to keep the gain margin
        at ff_cold_high. Recovery 0.0006 to 0.024 LSB and the pin at 0.08 to 0.50 V over the
-       five corners. Still open: a pulse to -70 uA latches at tt (in_steer's pin switches),
-       and fold-back at ss_cold (6.39 LSB) from the summing mirror's headroom at +34 uA.
+       five corners. A pulse to -70 uA still latches at tt (in_steer's pin switches,
+       pending as overload_deep). The fold-back at ss_cold (6.39 LSB) came from the summing
+       sources' headroom near +34 uA and is fixed by row 65.
      - overload bench, rows overload_recovery, overload_foldback, overload_pin_low and
        overload_pin_high, every corner
    * - 54
@@ -672,8 +673,14 @@ name their runs; all are schematic.
        and reads each 2 us after its edge against an op at the final value, taken by plain
        Newton from the transient's own state near the end of that hold; any fallback op
        stops the bench. The old sweep's references were the transient op's time-zero state
-       (code 127), not a second state of the circuit. Without the summing degeneration the
-       rows met at every corner; with it they miss at ss_hot and ss_cold (row 56).
+       (code 127), not a second state of the circuit. With the summing degeneration of row 56
+       the rows missed at ss_hot and ss_cold (magnitude 11.7 LSB at ss_hot), because the
+       regulation amplifier slewed the larger source gates on its standing tail current. The
+       regulation amplifier now has an adaptive tail (copies of the pair currents, off near
+       balance) and a discharge of the regulated node, with the Miller capacitor at 24 um
+       square: settle_magnitude 0.08 to 0.25 LSB and settle_input up to 0.74 LSB over the five
+       corners, regulation margin 48.8 deg at ff_hot (doc/attempts/settle_magnitude-2.md and
+       regulation_phase_margin-2.md).
      - settle bench, rows settle_magnitude, settle_code and settle_input, every corner
    * - 56
      - The summing copies and the turn-around mirror had 1.1 to 1.8 % gain sigma, against
@@ -683,8 +690,10 @@ name their runs; all are schematic.
        W11.46/L174), turn-around mirror W40/L4. Paths bench with 8 seeds: path A 0.179 and
        0.174 %, path B 0.205 and 0.199 % sigma (tt, ss_cold). The larger gates cost 15 to 17
        deg of regulation margin (47.2 deg at ff_hot) and slow the regulation after large
-       code steps (row 55). The transfer with 8 seeds still misses (2.60 to 4.11 % FS at tt):
-       its nominal error is already 1.47 % FS, from the ladder's carry at code 64.
+       code steps (row 55, fixed there). Path A's copy reads 0.241 % at tt and 0.218 % at
+       ss_cold in the later runs of this landing, over its 0.2 % (pending). The transfer with
+       8 seeds missed before this landing's floor change (2.60 to 4.11 % FS at tt); its figure
+       on this design is in the README.
      - paths bench, five sigma rows; xfer with 8 seeds at tt and ss_cold
        (function_corners_mismatch)
    * - 57
@@ -735,3 +744,91 @@ name their runs; all are schematic.
      - make test builds build/venv from requirements.txt when it is missing and puts it
        first on PATH for test, main, crossings and ramp_1ms; .ci/run only calls make test.
      - .ci/run on a clean clone with an empty HOME
+
+9 Review of this landing's conveyor, summing and regulation changes
+===================================================================
+
+One reviewer, given the specification, the plan and the change (the nine
+split-current units of the class-AB stage with M21 at 5.8 times MN, the
+degenerated summing mirror and the adaptive regulation amplifier), worked
+failing cases through it by reading the netlists and by simulation
+(schematic, no mismatch unless named). It did not read in_steer, the
+ladders, trim_dac or bias_gen, and did not run paths, halves, cal, dc,
+xfer, bw or noise. Rows 64 to 68 are its findings; rows 69 and 70 were
+found while its fixes were made. The floor and C2 changes of row 69 came
+after the review and were not read by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 64
+     - The conveyor's hand-over margin was 44.5 deg at ff_cold and +1.05 uA (53.0 at ff_hot,
+       54.6 at ss_hot), against 55. The PMOS path's gain through G is about 17 times the NMOS
+       path's, and the pending list still named the old input of +3.5 uA.
+     - serious
+     - Not fixed. The dip follows the floor point and keeps its depth over the M21 ratio,
+       the floor current, C2, the bleed and the G0 replica (doc/attempts/
+       conveyor_handover_margin-2.md to -4.md). The row's inputs are 0.1 uA apart around the
+       floor point. The fix in view is a minimum-selecting class-AB control.
+     - loop bench, conveyor_handover_margin, every corner (pending)
+   * - 65
+     - Overload fold-back of 4.13 LSB at ss_cold, not on the pending list: the summing
+       source runs out near +34 uA while HN carries up to 41.5 uA, so S_A collapses and the
+       ladder moves current to D.
+     - serious
+     - The summing cascodes sit in their own wells at their sources, and the S cascodes and
+       their copies are W100. The source's ceiling rose above 41.5 uA at ss_cold; fold-back
+       reads 0 LSB at every corner run (doc/attempts/overload_foldback-2.md and -3.md).
+     - overload bench, overload_foldback, every corner
+   * - 66
+     - The regulation loop reads 48.7 deg at code 0 and 49.1 deg at code 1 and -20 uA at
+       ff_hot, against the plan's 55 (limit 45); the bench reads code 1 at +20 uA only.
+     - moderate
+     - Not addressed in this landing; listed as regloop_code0.
+     - regloop bench (code 1, +20 uA); code 0 and sign 1 not built
+   * - 67
+     - The summing sources kept 37 to 43 mV above saturation at ss_cold and +-20 uA, against
+       50 mV; VCP's sink XMNBP is in triode, so a longer XMBP1 could not help.
+     - moderate
+     - Fixed by the change of row 65: 149 to 154 mV at ss_cold. The output cascode XMPAO
+       keeps 51 mV at 1.1 V output, against 133 mV before, because YA follows Y_SA down.
+     - private op deck at ss_cold (doc/attempts/overload_foldback-3.md); no row yet
+   * - 68
+     - The quiescent current is 2.89 to 3.23 uA a side, against the 2 uA of the
+       specification's block list; I(M22) at rest is 0.19 to 0.29 uA, not the 0.9 uA that
+       the G0 replica copies, so R2 bleeds at rest.
+     - moderate
+     - Recorded as a deviation (quiescent_current in the pending list); the startup row
+       (1 to 4 uA) is met. A G0 replica at the new quiescent lowered the hand-over margin
+       (doc/attempts/conveyor_handover_margin-3.md).
+     - cal bench, startup rows
+   * - 69
+     - With the reworked conveyor the idle ladder carries the PMOS floor (about 2 uA) at full
+       scale, and the ladder's division at a few uA is off by about -2.7 % at code 64: dnl
+       1.88 LSB and function_typical 1.54 % FS at tt without mismatch.
+     - serious
+     - The floor was halved to about 1 uA and C2 raised to 5.0 pF for the gain margin at
+       ss_cold (6.42 dB): dnl 0.95 LSB, inl 0.92 LSB and function_typical 1.29 % FS at tt
+       (doc/attempts/function_typical-1.md and dnl-4.md). The ladder's own division error
+       remains.
+     - cal and dc benches at tt; dc with seeds in the sign-off run
+   * - 70
+     - The nine split units raised the quiescent current to 5.09 uA a side at tt, over the
+       startup row's 4 uA.
+     - serious
+     - M21 at 5.8 times MN (W116, R21 W23.2): 2.95 uA at tt.
+     - cal bench, startup and cal_tied_startup
+
+The reviewer also worked five cases that showed no fault: the discharge
+device MCS carries at most 0.11 nA at rest (8 seeds at ss_hot), so it does
+not move the settled output; the adaptive tail's boost cannot hold itself on
+unless its copies err by about 25 % (read, not simulated with seeds); the
+conveyor starts from a 10 us supply ramp at ss_cold and ff_hot with no
+zero-current state at G, GP or X; settling at ss_hot meets its rows; and
+the regulation loop has 67.2 deg at ss_cold.

@@ -309,10 +309,38 @@ repeated on this commit. Those under "Whole core" name their runs.
 - **The degenerated summing sources slow the settling after large code
   steps** (settle bench, ss_hot 1.77 LSB and ss_cold 1.25 LSB for the
   magnitude steps). Cause: at 0 or 1 to 127, S_A falls from 0.97 to about
-  0.57 V and the regulation amplifier slews G_SA across 0.40 V. Fix: open
-  (pending).
+  0.57 V and the regulation amplifier slews G_SA across 0.40 V. Fix: an
+  adaptive tail in the regulation amplifier and a discharge of the
+  regulated node (0.25 LSB at ss_hot).
 - **function_typical rose to 1.546 % FS with the reworked conveyor and the
   degenerated summing mirror** (cal bench, tt, /tmp/runs/main/cal1). Cause:
-  the ladder's carry at code 64 (10.309 uA at +20 uA for 10.000); the old
-  conveyor's copy gain errors had partly cancelled it. Fix: open, with the
-  ladder's division error.
+  the ladder's carry at code 64 (10.309 uA at +20 uA for 10.000). The idle
+  ladder carries the conveyor's PMOS floor (about 2 uA) at full scale, and
+  the ladder's division at a few uA is off by about -2.7 % at code 64,
+  which the output takes with the loaded ladder's +2.6 %. Fix: a floor of
+  about 1 uA (1.29 % FS at tt), with C2 at 5.0 pF for the gain margin.
+- **The nine split units raised the conveyor's quiescent current to
+  5.09 uA a side** (startup row, 4 uA at most). Cause: M21 still took
+  3.3 times the NMOS current from G, so the larger split current had to be
+  balanced by more current on both sides. Fix: M21 at 5.8 times MN.
+- **A weight-change window missed after a large code step** (cal bench,
+  tt, code 0 read 0.42 uA). Cause: the slow summing regulation after the
+  degeneration. Fix: the adaptive regulation tail; 0 windows at tt.
+- **The adaptive tail with quarter-size copies left the boost on at
+  rest.** Cause: the narrow dead-zone sink did not hold its ratio, and the
+  settled output moved by 0.7 uA. Fix: full-size copies.
+- **The hand-over margin's inputs missed its dip.** Cause: the dip is about
+  0.1 uA wide and the inputs were 0.5 uA apart, and it moves with the floor
+  point. Fix: inputs 0.1 uA apart around the floor point.
+- **The summing sources ran out of headroom in overload at ss_cold.**
+  Cause: the cascodes on VDD bulk carried about 1.2 V of Vsg, which left the
+  sources 77 mV of Vds at +38 uA. Fix: cascodes in their own wells and the
+  S cascodes and copies at W100.
+- **A dc sweep with 2 uA steps at -24 uA found the state with the pin at
+  -0.54 V** (private deck, ss_cold). Cause: the large step left Newton's
+  basin; the same sweep in 0.5 uA steps stays in range, and the state left
+  at -22 uA. Fix: none needed in the design; benches step the input in
+  small steps or by transient.
+- **A nested dc sweep of code and input fell back to gmin stepping.**
+  Cause: each outer step changes the code and the input at once. Fix: the
+  dc bench keeps its separate sweeps (doc/attempts/ci_budget-5.md).
