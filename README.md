@@ -28,101 +28,117 @@ ngspice decks in `benches/`, and their figures come from `scripts/measure.py`.
 
 All figures are from schematic simulations (no block is drawn yet), one
 ngspice thread a run. "CI" is the whole `signoff run signoff/ampladd.toml`
-of `.ci/run` on a clean clone of commit 6fcfd39 (five corners, and the 8
-mismatch seeds where a row asks for them; verdict SIGNOFF OPEN, 52 of 68
-items passed, every failed row on the pending list, the lock compared and
-passed, the planted fault caught). "tt" is the CI run's own tt run; the dc
-bench runs only with seeds in CI, so its tt column comes from `signoff sim
-signoff/ampladd.toml dc --corner tt --samples 0` on the same circuits.
-Run folders are under build/signoff (not committed).
+of `.ci/run` on a clean clone of commit 72e8861 (five corners, and the 8
+mismatch seeds where a row asks for them; 63 of 92 items passed, the lock
+compared and passed, the planted fault caught). Its verdict was SIGNOFF
+FAIL for one reason only: nine rows of `signoff/pending`, listed before
+the run because their circuits had changed, had nothing failing under them
+(halves_gain, overload_foldback, function_corners, cal_function_corners,
+cal_held_pos_function, cal_weight_changes, path_b_copy_gain_sigma,
+conveyor_gain_margin and bandwidth_low_codes). Commit ddb50fa removes them
+and changes nothing else that the run reads, so every failed row of the run
+is on the pending list; a clean-clone CI of that commit was started but had
+not finished when these figures were written, so SIGNOFF OPEN on it is
+expected, not shown. The "tt" column comes from `signoff sim
+signoff/ampladd.toml BENCH --corner tt --samples 0` on the same circuits
+(run folders /tmp/runs/w6, not kept) where the row runs with seeds only in
+CI, and otherwise from the CI run's own tt run (function_corners at tt
+reads 1.33 % FS there).
 
 The rows of the specification are listed first.
 
 | row                      | tt (nominal) | CI: worst over corners and seeds | limit     | bench   | status  |
 |--------------------------|--------------|----------------------------------|-----------|---------|---------|
-| function_typical         | 1.09 % FS    | tt only (by the row)             | <= 1.5    | cal     | met     |
-| function_corners         | 1.11 % FS    | 1.57 % FS (ff_hot, 0.5 V)        | <= 2.0    | xfer    | met     |
+| function_typical         | 1.29 % FS    | tt only (by the row)             | <= 1.5    | cal     | met     |
+| function_corners         | 1.33 % FS    | 1.45 % FS (ss_hot, 0.5 V)        | <= 2.0    | xfer    | met     |
 | cal_cycles               | 33 cycles    | 33 at all five                   | <= 40     | cal     | met     |
-| startup                  | 2.62 uA      | 2.44 to 2.78 uA                  | 1 to 4    | cal     | met     |
-| supply_current           | 104.7 uA     | tt only (by the row)             | <= 200    | cal     | met     |
-| inl                      | 0.72 LSB     | 1.58 LSB (ff_hot, seed 8)        | <= 1.0    | dc      | missed  |
-| dnl                      | 0.99 LSB     | 1.95 LSB (ff_hot, seed 5)        | <= 0.8    | dc      | missed  |
-| monotonic                | 0.0105 LSB   | -0.95 LSB (ff_hot, seed 5)       | >= 0.2    | dc      | missed  |
-| offset_127               | 0.047 uA     | 0.054 uA (ss_cold, seed 4)       | <= 0.12   | dc      | met     |
-| offset_all_codes         | 0.047 uA     | 0.082 uA (ff_cold, seed 4)       | <= 0.25   | dc      | met     |
-| input_resistance         | 17.1 ohm     | 25.0 ohm (ff_hot)                | <= 200    | rin     | met     |
-| output_resistance        | 3.34 Mohm    | 2.59 Mohm (ss_cold)              | >= 0.5    | rout    | met     |
-| bandwidth                | 11.7 MHz     | 8.94 MHz (ff_hot)                | >= 0.5    | bw      | met     |
-| conveyor_phase_margin    | 86.3 deg     | 80.8 deg (ff_hot, -20 uA)        | >= 55     | loop    | met     |
-| regulation_phase_margin  | 62.9 deg     | 54.7 deg (ff_hot)                | >= 45     | regloop | met     |
-| output_noise (stretch)   | 6.26 nA      | 6.96 nA (ff_cold)                | <= 5      | noise   | missed  |
-| offset_before_trim (stretch) | 0.056 uA | 0.91 uA (seeds, printed)         | none      | dc      | printed |
+| startup                  | 2.95 uA      | 2.78 to 3.10 uA                  | 1 to 4    | cal     | met     |
+| supply_current           | 121.8 uA     | tt only (by the row)             | <= 200    | cal     | met     |
+| inl                      | 0.92 LSB     | 1.59 LSB (tt, seed 4)            | <= 1.0    | dc      | missed  |
+| dnl                      | 0.95 LSB     | 2.13 LSB (ss_cold, seed 8)       | <= 0.8    | dc      | missed  |
+| monotonic                | 0.26 LSB     | -0.75 LSB (ff_hot, seed 1)       | >= 0.2    | dc      | missed  |
+| offset_127               | 0.025 uA     | 0.052 uA (tt, seed 3)            | <= 0.12   | dc      | met     |
+| offset_all_codes         | 0.025 uA     | 0.066 uA (ff_cold, seed 7)       | <= 0.25   | dc      | met     |
+| input_resistance         | 13.4 ohm     | 20.2 ohm (ff_hot)                | <= 200    | rin     | met     |
+| output_resistance        | 20.7 Mohm    | 2.35 Mohm (ss_hot)               | >= 0.5    | rout    | met     |
+| bandwidth                | 2.84 MHz     | 2.32 MHz (ff_hot)                | >= 0.5    | bw      | met     |
+| conveyor_phase_margin    | 86.1 deg     | 83.3 deg (ff_hot, +20 uA)        | >= 55     | loop    | met     |
+| regulation_phase_margin  | 55.8 deg     | 48.2 deg (ff_hot)                | >= 45     | regloop | met     |
+| output_noise (stretch)   | 2.33 nA      | 2.52 nA (ff_cold)                | <= 5      | noise   | met     |
+| offset_before_trim (stretch) | 0.025 uA | 0.41 uA (ff_cold, seed 3, printed) | none    | dc      | printed |
 
 The model, the logic bench, the reset test and the flow (model_inl_match,
 thd, logic_*) are not built yet. The project's own rows read every other
-figure that a bench prints.
+figure that a bench prints; their worst figures in CI are listed below.
 
-| row                      | tt (nominal) | CI: worst                        | limit     | bench   | status  |
-|--------------------------|--------------|----------------------------------|-----------|---------|---------|
-| offset_127_after_search  | 0.047 uA     | 0.053 uA (ff_cold)               | <= 0.12   | cal     | met     |
-| cal_settle               | 0.0011 LSB   | 0.0023 LSB (ff_cold)             | <= 0.5    | cal     | met     |
-| cal_function_corners     | 1.09 % FS    | 1.39 % FS (ff_hot)               | <= 2.0    | cal     | met     |
-| cal_supply_corners       | 104.7 uA     | 114.3 uA (ff_hot)                | <= 200    | cal     | met     |
-| cal_weight_changes       | 0 windows    | 0 at all five                    | 0         | cal     | met     |
-| cal_tied_* (cycles, settle, offset, function, startup) | 33, 0.0009 LSB, 0.047 uA, 1.11 % FS, 2.62 uA | 33, 0.0018 LSB, 0.053 uA, 1.40 % FS (ff_hot) | as the base rows | cal | met |
-| cal_held_pos_* (+20 uA held) | 33, 0.046 LSB, 0.048 uA, 1.15 % FS | 33, 0.046 LSB, 0.053 uA (ff_cold), 1.52 % FS (ff_hot) | as the base rows | cal | met |
-| cal_restart_* (reset mid-search) | 33, 0.0011 LSB, 0.047 uA, 0.55 % FS | 33, 0.0022 LSB, 0.053 uA, 1.10 % FS | as the base rows, at least 33 cycles | cal | met |
-| cal_held_neg_* (-20 uA held) | 33, 0.0019 LSB, 0.047 uA, 0.53 % FS | 33, 0.0030 LSB, 0.053 uA, 1.10 % FS | as the base rows | cal | met |
-| cal_low_supply_hold      | 0 (CAL_DONE low at 1.40 V) | 0 at all five    | 0         | cal     | met     |
-| cal_low_supply_offset    | 0.047 uA     | 0.053 uA (ff_cold)               | <= 0.12   | cal     | met     |
-| cal_seeds_hold           | 0 (4 seeds)  | 0 at tt and ss_cold, 8 seeds     | 0         | cal     | met     |
-| cal_seeds_offset         | 0.026 to 0.060 uA (4 seeds) | 0.060 uA (tt, seed 4); ss_cold 0.005 to 0.054 | <= 0.12 | cal | met |
-| supply_release           | 1.550 V      | 1.462 to 1.592 V                 | 1.40 to 1.62 | supply | met    |
-| supply_drop_margin       | 0.255 V      | 0.190 V (ff_cold)                | >= 0.05   | supply  | met     |
-| settle_code              | 0.69 LSB     | 0.69 LSB (tt)                    | <= 1.0    | settle  | met     |
-| settle_input             | 0.65 LSB     | 0.65 LSB (tt)                    | <= 1.0    | settle  | met     |
-| newton_fallbacks         | 2            | 2 at all five                    | 0         | newton  | missed  |
-| newton_iterations        | 2569         | 3817 (ss_cold)                   | <= 200    | newton  | missed  |
-| bandwidth_low_codes      | 0.85 MHz     | 0.71 MHz (ss_cold, code 1)       | >= 0.5    | bw      | met     |
-| vcm_load                 | 0.093 mV     | 0.128 mV (ff_hot)                | <= 5      | rin     | met     |
-| vcm_level                | 0.298 V      | 0.275 to 0.323 V                 | 0.25 to 0.33 | rin  | met     |
-| pin_hold                 | 0.73 mV      | 0.97 mV (ff_hot)                 | <= 5      | rin     | met     |
-| conveyor_handover_margin | 58.3 deg (+3.5 uA) | 52.1 deg (ff_hot, +3.5 uA)    | >= 55     | loop    | missed  |
-| ladder_input_headroom    | 0.537 V      | 0.469 V (ff_cold)                | >= 0.45   | ladder  | met     |
-| ladder_dnl               | 1.00 LSB     | 1.83 LSB (ff_hot)                | <= 0.8    | ladder  | missed  |
-| ladder_inl               | 0.70 LSB     | 1.24 LSB (ff_hot)                | <= 1.0    | ladder  | missed  |
-| ladder_d_offset          | 0.113 LSB    | 0.157 LSB (ff_hot)               | <= 0.05   | ladder  | missed  |
-| halves_offset            | 0.055 uA     | 0.064 uA (ff_hot)                | <= 1.0    | halves  | met     |
-| halves_gain              | 0.85 % FS    | 1.33 % FS (ff_hot)               | <= 0.5    | halves  | missed  |
+| row                      | CI: worst                        | limit     | bench   | status  |
+|--------------------------|----------------------------------|-----------|---------|---------|
+| offset_127_after_search  | 0.046 uA (ff_hot)                | <= 0.12   | cal     | met     |
+| cal_settle               | 0.026 LSB (tt)                   | <= 0.5    | cal     | met     |
+| cal_function_corners     | 1.30 % FS (ss_hot)               | <= 2.0    | cal     | met     |
+| cal_supply_corners       | 132.3 uA (ff_hot)                | <= 200    | cal     | met     |
+| cal_weight_changes       | 0 windows                        | 0         | cal     | met     |
+| cal_tied_*, cal_held_pos_*, cal_restart_*, cal_held_neg_* | 33 cycles, 0.034 LSB, 0.046 uA, 0.59 % FS worst | as the base rows | cal | met |
+| cal_low_supply_hold, cal_low_supply_offset | 0, 0.046 uA (ff_hot)  | 0, <= 0.12 | cal  | met     |
+| cal_seeds_hold, cal_seeds_offset | 0, 0.054 uA (tt, seed 3) | 0, <= 0.12 | cal     | met     |
+| supply_release           | 1.46 to 1.59 V                   | 1.40 to 1.62 | supply | met    |
+| supply_drop_margin       | 0.163 V (ss_cold)                | >= 0.05   | supply  | met     |
+| settle_magnitude         | 0.25 LSB (ss_hot)                | <= 1.0    | settle  | met     |
+| settle_code              | 0.24 LSB (ss_hot)                | <= 1.0    | settle  | met     |
+| settle_input             | 0.74 LSB (ss_hot)                | <= 1.0    | settle  | met     |
+| newton_fallbacks         | 2 at every corner                | 0         | newton  | missed  |
+| newton_iterations        | 3768 (ss_cold)                   | <= 200    | newton  | missed  |
+| bandwidth_low_codes      | 0.79 MHz (ss_hot, code 1)        | >= 0.5    | bw      | met     |
+| vcm_load                 | 0.123 mV (ff_hot)                | <= 5      | rin     | met     |
+| vcm_level                | 0.275 to 0.323 V                 | 0.25 to 0.33 | rin  | met     |
+| pin_hold                 | 0.84 mV (ff_hot)                 | <= 5      | rin     | met     |
+| conveyor_handover_margin | 42.8 deg (ff_hot, +2.4 uA)       | >= 55     | loop    | missed  |
+| conveyor_gain_margin     | 6.42 dB (ss_cold, +0.5 uA)       | >= 6      | loop    | met     |
+| ladder_input_headroom    | 0.469 V (ff_cold)                | >= 0.45   | ladder  | met     |
+| ladder_dnl               | 1.83 LSB (ff_hot)                | <= 0.8    | ladder  | missed  |
+| ladder_inl               | 1.24 LSB (ff_hot)                | <= 1.0    | ladder  | missed  |
+| ladder_d_offset          | 0.157 LSB (ff_hot)               | <= 0.05   | ladder  | missed  |
+| halves_offset            | 0.029 uA (ff_hot)                | <= 1.0    | halves  | met     |
+| halves_gain              | 0.34 % FS (ff_hot)               | <= 0.5    | halves  | met     |
+| halves_gain_mismatch     | 8.28 % FS (ss_cold, seed 3)      | <= 0.5    | halves  | missed  |
+| function_corners_mismatch | 8.29 % FS (ss_cold, seed 3)     | <= 2.0    | xfer    | missed  |
+| hn_copy_gain_sigma       | 0.80 % (tt)                      | <= 0.25   | halves  | missed  |
+| hp_copy_gain_sigma       | 3.93 % (ss_cold)                 | <= 0.3    | halves  | missed  |
+| overload_recovery        | 0.0032 LSB (ff_cold)             | <= 1      | overload | met    |
+| overload_foldback        | 0 LSB at every corner            | <= 0.1    | overload | met    |
+| overload_pin_low, overload_pin_high | 0.086 V (ff_hot), 0.538 V (ss_hot) | >= -0.3, <= 1.62 | overload | met |
+| path_a_copy_gain_sigma   | 0.244 % (tt)                     | <= 0.2    | paths   | missed  |
+| path_a_gain_sigma        | 0.244 % (tt)                     | <= 0.4    | paths   | met     |
+| path_b_copy_gain_sigma   | 0.103 % (tt)                     | <= 0.2    | paths   | met     |
+| path_b_turn_gain_sigma   | 0.083 % (tt)                     | <= 0.2    | paths   | met     |
+| path_b_gain_sigma        | 0.169 % (tt)                     | <= 0.4    | paths   | met     |
 
 The whole circuit powers up, calibrates five times in one transient (RST_N
 tied, +20 uA held, a reset in mid-search, -20 uA held, and the base run),
 and multiplies at every corner, and every one of 32 weight changes after
-calibration reaches the ladders. The cal bench's intermediate measures (the
-release and done times, the test-point and window currents) are the inputs
-of the figures above and are read through them. Calibration is released by
-a supply detector in bias_gen, between 1.46 and 1.59 V on a rising supply
-and about 0.14 V lower on a falling one (supply bench). The 1 ms supply
-ramp, a make target outside CI, is recorded in doc/cal_ramp_1ms.md.
+calibration reaches the ladders. Calibration is released by a supply
+detector in bias_gen, between 1.46 and 1.59 V on a rising supply (supply
+bench). The 1 ms supply ramp, a make target outside CI, is recorded in
+doc/cal_ramp_1ms.md. An input ramped or stepped to +-40 uA clips without
+fold-back and leaves nothing behind 5 us after its return (overload bench);
+a pulse to -70 uA still latches (pending, overload_deep).
 
 The dc bench simulates every magnitude code of both signs at zero input
 and at +10 uA; no code is built from others. Its sweeps, and those of the
-xfer and rout benches (scripts/start_bench.py), start from a nodeset of a
-converged op, since a cold op of the whole core still needs gmin stepping
-(newton rows). The DNL comes from the ladder itself (ladder bench) and
-grows with mismatch. A ladder with stacked legs and a 5 uA floor at each
-input meets the ladder rows and the speed rows, and a reworked conveyor
-meets halves_gain, but the ladder misses DNL with mismatch and makes the dc
-bench fall back to gmin stepping, and the conveyor alone raises
-function_typical to 1.55 % FS (cal bench at tt, schematic), so both stay
-on their branches
-(doc/design_review.rst, sections 6 and 7). The regulation loops were
-reworked after the crossings of the specification's ranges (`make
-crossings`, doc/crossings.md, run before that fix) showed them ringing with
-fast devices and high passives. The planted fault
-(tests/faults/conveyor_inputs_swapped.patch) failed input_resistance in
-CI, as it should. Every row not met, or not built, stands in
-`signoff/pending` with its reason.
+xfer and rout benches, start from a nodeset of a converged op, since a cold
+op of the whole core still needs gmin stepping (newton rows); at ff_cold
+most seeds fall back even from the nodeset (dc_ff_cold_convergence). The
+DNL comes from the ladder's own division error, which depends on the
+ladder's current, and grows with mismatch. Every larger ladder unit tried
+divides worse in the kit model, so the unit stays W32/L2
+(doc/attempts/dnl-1.md to -4.md). The reworked conveyor's copies spread
+under mismatch (hn_copy_gain_sigma, hp_copy_gain_sigma), which is the
+cause of the seeded transfer's miss. The crossings of the specification's
+ranges (`make crossings`, doc/crossings.md) were not rerun on this design.
+The planted fault (tests/faults/conveyor_inputs_swapped.patch) failed
+input_resistance in CI, as it should. Every row not met, or not built,
+stands in `signoff/pending` with its reason, and doc/design_review.rst,
+sections 8 and 9, gives the findings of this design's reviews.
 
 ## Commands
 
@@ -134,34 +150,36 @@ against the locked limits in `signoff/ampladd.limits.toml`. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the
 rest of what is used and runs `make test` on a clean clone.
 
+
 Run times were measured once on this machine (8 cores) in the CI run of
-commit 6fcfd39: `.ci/run` took 2156 s wall, and its processes used 273.3
-CPU-minutes of user time and 3.0 of system time (bash's `times`), over the
+commit 72e8861: `.ci/run` took 3651 s wall, and its processes used 472.9
+CPU-minutes of user time and 5.5 of system time (bash's `times`), over the
 150 CPU-minutes that a 2-core CI machine allows (listed in
 `signoff/pending`, ci_budget). The table below gives each bench's runs and
 the sum of their run times, taken from the run folders by
 `scripts/run_times.py`. With eight runs sharing eight cores these sums are
 wall times of single-threaded runs, close to their CPU time.
 
-| bench   | runs | minutes |
-|---------|------|---------|
-| dc      | 40   | 142.0   |
-| cal     | 18   | 89.6    |
-| xfer    | 10   | 16.6    |
-| regloop | 5    | 8.1     |
-| ladder  | 5    | 4.4     |
-| loop    | 35   | 4.4     |
-| rout    | 5    | 2.9     |
-| bw      | 15   | 1.7     |
-| rin     | 5    | 1.7     |
-| settle  | 5    | 1.0     |
-| halves  | 5    | 0.6     |
-| supply  | 5    | 0.5     |
-| noise   | 5    | 0.4     |
-| newton  | 5    | 0.3     |
-| total   | 163  | 274.3   |
+| bench    | runs | minutes |
+|----------|------|---------|
+| dc       | 40   | 265.4   |
+| cal      | 18   | 86.2    |
+| xfer     | 26   | 66.6    |
+| loop     | 155  | 23.0    |
+| regloop  | 5    | 11.6    |
+| ladder   | 5    | 4.0     |
+| rout     | 5    | 3.7     |
+| settle   | 5    | 3.0     |
+| halves   | 21   | 2.6     |
+| paths    | 16   | 2.6     |
+| bw       | 15   | 2.1     |
+| rin      | 5    | 2.1     |
+| overload | 5    | 1.3     |
+| supply   | 5    | 0.8     |
+| newton   | 5    | 0.5     |
+| noise    | 5    | 0.5     |
+| total    | 336  | 476.1   |
 
-A dc run takes about 3.6 minutes (511 swept points at about 22 Newton
-iterations a code step, a few ops and two cold starts), a chained cal run
-about 9 to 11 minutes and a run with the supply hold, with or without
-mismatch, about 2 to 3 minutes.
+A dc run takes about 3.5 minutes at tt and up to 40 minutes at ff_cold,
+where its sweeps fall back to gmin stepping; a chained cal run takes about
+9 to 11 minutes and an xfer run with mismatch about 3.
