@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 660 1130 0 0 {name=l106 sig_type=std_logic lab=S_B}
 C {devices/lab_pin.sym} 620 1100 0 0 {name=l107 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 660 1070 0 0 {name=l108 sig_type=std_logic lab=Y_SB}
 C {devices/lab_pin.sym} 660 1100 0 0 {name=l109 sig_type=std_logic lab=Y_SB}
-T {cascode, own well at Y_SB} 680 1140 0 0 0.20 0.20 {}
+T {cascode, own well at Y_SB, W100 as MPC_SA} 680 1140 0 0 0.20 0.20 {}
 C {reg_amp.sym} 640 1320 0 0 {name=XAMP_SB}
 C {devices/lab_pin.sym} 560 1320 0 0 {name=l112 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 560 1340 0 0 {name=l113 sig_type=std_logic lab=VSS}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 980 250 0 0 {name=l133 sig_type=std_logic lab=D_A}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l134 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 980 190 0 0 {name=l135 sig_type=std_logic lab=Y_DA}
 C {devices/lab_pin.sym} 980 220 0 0 {name=l136 sig_type=std_logic lab=Y_DA}
-T {cascode, own well at Y_DA} 1000 260 0 0 0.20 0.20 {}
+T {cascode, own well at Y_DA, W40 since the dump source carries little current at full scale} 1000 260 0 0 0.20 0.20 {}
 C {reg_amp.sym} 960 440 0 0 {name=XAMP_DA}
 C {devices/lab_pin.sym} 880 440 0 0 {name=l139 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 460 0 0 {name=l140 sig_type=std_logic lab=VSS}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 980 1130 0 0 {name=l160 sig_type=std_logic lab=D_B}
 C {devices/lab_pin.sym} 940 1100 0 0 {name=l161 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 980 1070 0 0 {name=l162 sig_type=std_logic lab=Y_DB}
 C {devices/lab_pin.sym} 980 1100 0 0 {name=l163 sig_type=std_logic lab=Y_DB}
-T {cascode, own well at Y_DB} 1000 1140 0 0 0.20 0.20 {}
+T {cascode, own well at Y_DB, W40 as MPC_DA} 1000 1140 0 0 0.20 0.20 {}
 C {reg_amp.sym} 960 1320 0 0 {name=XAMP_DB}
 C {devices/lab_pin.sym} 880 1320 0 0 {name=l166 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 1340 0 0 {name=l167 sig_type=std_logic lab=VSS}
@@ -189,13 +189,13 @@ C {devices/lab_pin.sym} 1300 250 0 0 {name=l187 sig_type=std_logic lab=IOUT}
 C {devices/lab_pin.sym} 1260 220 0 0 {name=l188 sig_type=std_logic lab=VCPO}
 C {devices/lab_pin.sym} 1300 190 0 0 {name=l189 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} 1300 220 0 0 {name=l190 sig_type=std_logic lab=YA}
-T {steering cascode to IOUT, well at YA} 1320 260 0 0 0.20 0.20 {}
+T {steering cascode to IOUT, well at YA, W100 to match MPC_SA so that XMPA sees the Vsd of XMPS_SA} 1320 260 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 440 0 0 {name=MPAC W=100 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 470 0 0 {name=l193 sig_type=std_logic lab=CMPI}
 C {devices/lab_pin.sym} 1260 440 0 0 {name=l194 sig_type=std_logic lab=VCPC}
 C {devices/lab_pin.sym} 1300 410 0 0 {name=l195 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} 1300 440 0 0 {name=l196 sig_type=std_logic lab=YA}
-T {steering cascode to CMPI, well at YA} 1320 480 0 0 0.20 0.20 {}
+T {steering cascode to CMPI, well at YA, W100 as MPAO} 1320 480 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 660 0 0 {name=MPB W=100 L=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 690 0 0 {name=l199 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 1260 660 0 0 {name=l200 sig_type=std_logic lab=G_SB}
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 1300 910 0 0 {name=l205 sig_type=std_logic lab=NI}
 C {devices/lab_pin.sym} 1260 880 0 0 {name=l206 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1300 850 0 0 {name=l207 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 1300 880 0 0 {name=l208 sig_type=std_logic lab=YB}
-T {cascode, keeps Vsd of the copy equal to the source, well at YB} 1320 920 0 0 0.20 0.20 {}
+T {cascode, keeps Vsd of the copy equal to the source, well at YB, W100 as MPC_SB} 1320 920 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1100 0 0 {name=MNM1 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1070 0 0 {name=l211 sig_type=std_logic lab=NA1}
 C {devices/lab_pin.sym} 1260 1100 0 0 {name=l212 sig_type=std_logic lab=NI}

@@ -37,9 +37,12 @@ the run because their circuits had changed, had nothing failing under them
 cal_held_pos_function, cal_weight_changes, path_b_copy_gain_sigma,
 conveyor_gain_margin and bandwidth_low_codes). Commit ddb50fa removes them
 and changes nothing else that the run reads, so every failed row of the run
-is on the pending list; a clean-clone CI of that commit was started but had
-not finished when these figures were written, so SIGNOFF OPEN on it is
-expected, not shown. The "tt" column comes from `signoff sim
+is on the pending list. A clean-clone CI of that commit was started and
+stopped unfinished, and no later commit has had a whole CI run, so SIGNOFF
+OPEN on the current design is expected, not shown. The loop bench's input
+lists were joined after that run (the gain margin row had read the old
+inputs only); their figures come from `signoff sim ... loop` at the five
+corners (/tmp/runs/rv, schematic). The "tt" column comes from `signoff sim
 signoff/ampladd.toml BENCH --corner tt --samples 0` on the same circuits
 (run folders /tmp/runs/w6, not kept) where the row runs with seeds only in
 CI, and otherwise from the CI run's own tt run (function_corners at tt

@@ -344,3 +344,15 @@ repeated on this commit. Those under "Whole core" name their runs.
 - **A nested dc sweep of code and input fell back to gmin stepping.**
   Cause: each outer step changes the code and the input at once. Fix: the
   dc bench keeps its separate sweeps (doc/attempts/ci_budget-5.md).
+- **The first CI run of this design stopped at five dc runs at ff_cold.**
+  Cause: their sweeps fall back to gmin stepping from the sweeps' own
+  nodesets and ran past the bench's 20-minute limit. Fix: a 60-minute
+  limit; the cause of the fallback is open (dc_ff_cold_convergence).
+- **The CI run of 72e8861 ended SIGNOFF FAIL on nine pending rows.** Cause:
+  rows listed before the run, because their circuits had changed, were met,
+  and a pending row with nothing failing under it fails. Fix: the rows were
+  removed (ddb50fa).
+- **The gain margin row read the old inputs only.** Cause: its input list
+  was not moved with the hand-over row's, so the loop bench printed margins
+  at inputs that no row read. Fix: both rows read the union of the inputs.
+
