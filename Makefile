@@ -97,10 +97,11 @@ ramp_record:
 	  printf 'ramps from 0 to 1.8 V over 1 ms with RST_N tied to it, and the clock\n'; \
 	  printf 'runs from 0.5 ms. done_in_hold is 1 when CAL_DONE rose before VDD\n'; \
 	  printf 'reached 98 %% of its final value. BIAS_OK releases calibration once\n'; \
-	  printf 'VDD passes the supply detector, below 1.62 V by design (supply bench),\n'; \
-	  printf 'so on a ramp this slow the search runs before VDD has reached 1.8 V\n'; \
-	  printf 'and done_in_hold reads 1. offset_127_ua_hold is the offset at code\n'; \
-	  printf '127 after the ramp. The figures are:\n\n'; \
+	  printf 'VDD passes the supply detector, below 1.62 V at the sign-off corners\n'; \
+	  printf '(typical, slow and fast devices; supply bench), so on a ramp this slow\n'; \
+	  printf 'the search runs before VDD has reached 1.8 V and done_in_hold reads 1.\n'; \
+	  printf 'offset_127_ua_hold is the offset at code 127 after the ramp. The\n'; \
+	  printf 'figures are:\n\n'; \
 	  printf '| Figure | Value |\n|---|---|\n'; \
 	  sed -n 's/^\([a-z_0-9]*\) = \(.*\)$$/| \1 | \2 |/p' $$post; } > doc/cal_ramp_1ms.md
 	@cat doc/cal_ramp_1ms.md

@@ -6,6 +6,9 @@ divided by two M-2M ladders set by a signed 8-bit weight, and leaves as the
 difference of the two ladder outputs through a summing mirror. At power-up a
 current comparator and the calibration logic search a 4-bit trim DAC with a
 half step, once for each sign, so that the zero-input output is nulled.
+IIN is positive into the pin and IOUT positive out of the pin into the
+load, so IOUT = IIN x weight / 128 with B7 low for a positive weight; IREF
+takes a 10 uA current into the pin.
 
 ```
             IIN                         B7..B0, CLK, RST_N
@@ -70,6 +73,11 @@ The rows of the specification are listed first.
 | output_noise (stretch)   | 2.33 nA      | 2.52 nA (ff_cold)                | <= 5      | noise   | met     |
 | offset_before_trim (stretch) | 0.025 uA | 0.41 uA (ff_cold, seed 3, printed) | none    | dc      | printed |
 
+output_resistance is the inverse of the steepest slope of the output
+current over the rout bench's DC sweep from 0.5 to 1.1 V in 50 mV steps
+(codes +-127, inputs +-20 uA); near 0.5 V the small-signal output
+resistance is lower than this.
+
 The model, the logic bench, the reset test and the flow (model_inl_match,
 thd, logic_*) are not built yet. The project's own rows read every other
 figure that a bench prints; their worst figures in CI are listed below.
@@ -120,8 +128,11 @@ The whole circuit powers up, calibrates five times in one transient (RST_N
 tied, +20 uA held, a reset in mid-search, -20 uA held, and the base run),
 and multiplies at every corner, and every one of 32 weight changes after
 calibration reaches the ladders. Calibration is released by a supply
-detector in bias_gen, between 1.46 and 1.59 V on a rising supply (supply
-bench). The 1 ms supply ramp, a make target outside CI, is recorded in
+detector in bias_gen, between 1.46 and 1.59 V on a rising supply at the
+five sign-off corners, which have typical, slow and fast devices (supply
+bench). With slow NMOS and fast PMOS devices at -40 C the release lies
+above 1.62 V, so at the lowest supply the part does not calibrate and IOUT
+stays at zero. The 1 ms supply ramp, a make target outside CI, is recorded in
 doc/cal_ramp_1ms.md. An input ramped or stepped to +-40 uA clips without
 fold-back and leaves nothing behind 5 us after its return (overload bench);
 a pulse to -70 uA still latches (pending, overload_deep).
