@@ -40,16 +40,19 @@ the run because their circuits had changed, had nothing failing under them
 cal_held_pos_function, cal_weight_changes, path_b_copy_gain_sigma,
 conveyor_gain_margin and bandwidth_low_codes). Commit ddb50fa removes them
 and changes nothing else that the run reads, so every failed row of the run
-is on the pending list. A clean-clone CI of that commit was started and
-stopped unfinished, and no later commit has had a whole CI run, so SIGNOFF
-OPEN on the current design is expected, not shown. The loop bench's input
-lists were joined after that run (the gain margin row had read the old
-inputs only); their figures come from `signoff sim ... loop` at the five
+is on the pending list. The loop bench's input lists were joined after
+the run of 72e8861 (the gain margin row had read the old inputs only);
+their figures come from `signoff sim ... loop` at the five
 corners (/tmp/runs/rv, schematic). The "tt" column comes from `signoff sim
 signoff/ampladd.toml BENCH --corner tt --samples 0` on the same circuits
 (run folders /tmp/runs/w6, not kept) where the row runs with seeds only in
 CI, and otherwise from the CI run's own tt run (function_corners at tt
 reads 1.33 % FS there).
+
+The clean-clone CI run of commit 2184b71, which has today's circuits and
+benches, ended SIGNOFF OPEN: 63 of 83 items passed, every failure was on
+the pending list, the lock compared and passed and the planted fault was
+caught. Its row figures were not copied into the tables below.
 
 The rows of the specification are listed first.
 
@@ -166,8 +169,8 @@ rest of what is used and runs `make test` on a clean clone.
 
 
 Run times were measured once on this machine (8 cores) in the CI run of
-commit 72e8861: `.ci/run` took 3651 s wall, and its processes used 472.9
-CPU-minutes of user time and 5.5 of system time (bash's `times`), over the
+commit 2184b71: `.ci/run` took 4110 s wall, and its processes used 531.9
+CPU-minutes of user time and 5.9 of system time (bash's `times`), over the
 150 CPU-minutes that a 2-core CI machine allows (listed in
 `signoff/pending`, ci_budget). The table below gives each bench's runs and
 the sum of their run times, taken from the run folders by
@@ -176,23 +179,23 @@ wall times of single-threaded runs, close to their CPU time.
 
 | bench    | runs | minutes |
 |----------|------|---------|
-| dc       | 40   | 265.4   |
-| cal      | 18   | 86.2    |
-| xfer     | 26   | 66.6    |
-| loop     | 155  | 23.0    |
-| regloop  | 5    | 11.6    |
-| ladder   | 5    | 4.0     |
-| rout     | 5    | 3.7     |
-| settle   | 5    | 3.0     |
-| halves   | 21   | 2.6     |
-| paths    | 16   | 2.6     |
-| bw       | 15   | 2.1     |
-| rin      | 5    | 2.1     |
+| dc       | 40   | 290.9   |
+| cal      | 18   | 107.6   |
+| xfer     | 26   | 74.5    |
+| loop     | 155  | 23.6    |
+| regloop  | 5    | 12.9    |
+| ladder   | 5    | 4.5     |
+| rout     | 5    | 4.3     |
+| settle   | 5    | 3.5     |
+| halves   | 21   | 2.8     |
+| rin      | 5    | 2.8     |
+| bw       | 15   | 2.6     |
+| paths    | 16   | 2.5     |
 | overload | 5    | 1.3     |
-| supply   | 5    | 0.8     |
+| supply   | 5    | 1.1     |
+| noise    | 5    | 0.6     |
 | newton   | 5    | 0.5     |
-| noise    | 5    | 0.5     |
-| total    | 336  | 476.1   |
+| total    | 336  | 536.0   |
 
 A dc run takes about 3.5 minutes at tt and up to 40 minutes at ff_cold,
 where its sweeps fall back to gmin stepping; a chained cal run takes about
