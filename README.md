@@ -79,7 +79,12 @@ The rows of the specification are listed first.
 output_resistance is the inverse of the steepest slope of the output
 current over the rout bench's DC sweep from 0.5 to 1.1 V in 50 mV steps
 (codes +-127, inputs +-20 uA); near 0.5 V the small-signal output
-resistance is lower than this.
+resistance is lower than this. At code +127 and -20 uA, the worst case at
+both corners, the same sweep in 5 mV steps gives 12.6 Mohm at tt and 1.80
+Mohm at ss_hot, and a small-signal reading at 0.5 V gives 11.7 and 1.75
+Mohm, where the 50 mV steps give 20.7 and 2.35 (schematic; `signoff sim
+... rout` at tt and ss_hot and private copies of its deck, /tmp/runs/r18,
+not kept).
 
 The model, the logic bench, the reset test and the flow (model_inl_match,
 thd, logic_*) are not built yet. The project's own rows read every other
@@ -133,9 +138,13 @@ and multiplies at every corner, and every one of 32 weight changes after
 calibration reaches the ladders. Calibration is released by a supply
 detector in bias_gen, between 1.46 and 1.59 V on a rising supply at the
 five sign-off corners, which have typical, slow and fast devices (supply
-bench). With slow NMOS and fast PMOS devices at -40 C the release lies
-above 1.62 V, so at the lowest supply the part does not calibrate and IOUT
-stays at zero. The 1 ms supply ramp, a make target outside CI, is recorded in
+bench, schematic, CI run of 72e8861). With slow NMOS and fast PMOS devices
+at -40 C the release lies above 1.62 V, so at the lowest supply the part
+does not calibrate and IOUT stays at zero: a copy of the supply bench's
+deck on the kit's sf models at -40 C, with typical resistors and
+capacitors, releases at 1.646 V on its 30 mV/us rise to 1.80 V, and BIAS_OK
+never rises on its rise to 1.62 V (schematic, /tmp/runs/r18, not kept;
+pending, supply_release_sf_cold). The 1 ms supply ramp, a make target outside CI, is recorded in
 doc/cal_ramp_1ms.md. An input ramped or stepped to +-40 uA clips without
 fold-back and leaves nothing behind 5 us after its return (overload bench);
 a pulse to -70 uA still latches (pending, overload_deep).

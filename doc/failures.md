@@ -96,6 +96,16 @@ repeated on this commit. Those under "Whole core" name their runs.
   with the kept trims. Every code is simulated, and no code is built from
   bit weights any more. A point still costs about 0.4 s at tt, because each
   of its iterations evaluates every device.
+- **BIAS_OK never rises at 1.62 V with slow NMOS and fast PMOS devices
+  at -40 C** (schematic, copies of the supply bench's deck on the kit's sf
+  models, /tmp/runs/r18, not kept; sf is not a corner of the
+  specification). On a rise to 1.80 V the detector releases at 1.646 V
+  with typical resistors and capacitors. Cause: the release is the sense
+  diode XMDA's Vsg plus the drop on RD at the threshold current, and at
+  release that Vsg reads 1.506 V at sf against 1.455 V at ss_cold; why
+  the narrow W0.42/L4 PMOS sits higher at sf than at ss was not
+  separated. Fix: none yet; the README states the case, and it stays in
+  signoff/pending (supply_release_sf_cold).
 - **The calibration logic ran two states per clock in the cal bench**
   (schematic, tt, build/signoff/ampladd.sim.cal): the trim search kept bit 3
   on a stale decision and left 0.75 uA at code 127. Cause: the logic's input
