@@ -49,10 +49,13 @@ signoff/ampladd.toml BENCH --corner tt --samples 0` on the same circuits
 CI, and otherwise from the CI run's own tt run (function_corners at tt
 reads 1.33 % FS there).
 
-The clean-clone CI run of commit 2184b71, which has today's circuits and
-benches, ended SIGNOFF OPEN: 63 of 83 items passed, every failure was on
-the pending list, the lock compared and passed and the planted fault was
-caught. Its row figures were not copied into the tables below.
+The clean-clone CI runs of commits 2184b71 and dbebfd7, which have
+today's circuits and benches, both ended SIGNOFF OPEN: 63 of 83 items
+passed, every failure was on the pending list and the planted fault was
+caught. The lock was compared and passed in the first; the second ran from
+a clone in a temporary folder, where the lock is not found, so it reported
+the lock not applicable. Their row figures were not copied into the tables
+below.
 
 The rows of the specification are listed first.
 
@@ -177,34 +180,36 @@ is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the
 rest of what is used and runs `make test` on a clean clone.
 
 
-Run times were measured once on this machine (8 cores) in the CI run of
-commit 2184b71: `.ci/run` took 4110 s wall, and its processes used 531.9
-CPU-minutes of user time and 5.9 of system time (bash's `times`), over the
+Run times were measured on this machine (8 cores) in the CI run of commit
+dbebfd7: `.ci/run` took 4756 s wall, and its processes used 617.1
+CPU-minutes of user time and 6.5 of system time (bash's `times`), over the
 150 CPU-minutes that a 2-core CI machine allows (listed in
-`signoff/pending`, ci_budget). The table below gives each bench's runs and
-the sum of their run times, taken from the run folders by
-`scripts/run_times.py`. With eight runs sharing eight cores these sums are
-wall times of single-threaded runs, close to their CPU time.
+`signoff/pending`, ci_budget). The same circuits and benches took 472.9
+CPU-minutes in the run of 72e8861 and 531.9 in that of 2184b71; the cause
+of that spread was not looked for. The table below gives each bench's runs
+and the sum of their run times in the run of dbebfd7, taken from the run
+folders by `scripts/run_times.py`. With eight runs sharing eight cores
+these sums are wall times of single-threaded runs, close to their CPU time.
 
 | bench    | runs | minutes |
 |----------|------|---------|
-| dc       | 40   | 290.9   |
-| cal      | 18   | 107.6   |
-| xfer     | 26   | 74.5    |
-| loop     | 155  | 23.6    |
-| regloop  | 5    | 12.9    |
-| ladder   | 5    | 4.5     |
-| rout     | 5    | 4.3     |
-| settle   | 5    | 3.5     |
-| halves   | 21   | 2.8     |
-| rin      | 5    | 2.8     |
-| bw       | 15   | 2.6     |
+| dc       | 40   | 330.3   |
+| cal      | 18   | 131.3   |
+| xfer     | 26   | 86.0    |
+| loop     | 155  | 31.8    |
+| regloop  | 5    | 13.6    |
+| ladder   | 5    | 5.3     |
+| rout     | 5    | 5.4     |
+| rin      | 5    | 3.5     |
+| settle   | 5    | 3.2     |
+| halves   | 21   | 3.0     |
+| bw       | 15   | 2.7     |
 | paths    | 16   | 2.5     |
 | overload | 5    | 1.3     |
-| supply   | 5    | 1.1     |
-| noise    | 5    | 0.6     |
+| supply   | 5    | 0.8     |
 | newton   | 5    | 0.5     |
-| total    | 336  | 536.0   |
+| noise    | 5    | 0.5     |
+| total    | 336  | 621.8   |
 
 A dc run takes about 3.5 minutes at tt and up to 40 minutes at ff_cold,
 where its sweeps fall back to gmin stepping; a chained cal run takes about
